@@ -1,0 +1,133 @@
+* looptran: phase margin of trasink's output regulation loop at code 0 and at code 255,
+* measured in the transient (Middlebrook's double injection, by pulses)
+* The same break and probe as benches/loop.sp: Vinj (series voltage) + Iinj (shunt
+* current) + Vfb (0 V ammeter) between the OTA's output vgc_ota and the output cascode's
+* gate vgc, every load in place on both sides. Each code is loaded by a real strobe edge
+* (DR-1, first form), so no operating point has to hold a latch: code 0 at 0.2 us, code
+* 255 at 4.4 us. About 2 us after each edge, with the output settled, Vinj puts out a
+* 10 mV triangle (2 ns rise and fall: its spectrum is within 13 % of flat to 100 MHz),
+* and 1 us later Iinj a 5 uA triangle of the same shape (10 fC: about 4 mV on the ~2.6 pF
+* of vgc). Each response has 1 us to die out. The post script (python3 -m trameas
+* txloop) takes the Fourier transform of each response less its value just before its
+* injection and forms T = (Tv Ti - 1) / (Tv + Ti + 2) from 1 to 100 MHz.
+* Tables: looptran_code0.txt, looptran_fs.txt (time vfwd vret ifwd iret over both
+* injections of one code); gates.txt (the switch gates just before each code's first
+* injection, for python3 -m trameas gates). Printed: the keep-alive return's VSD at code
+* 0 (DR-5), as benches/loop.sp does.
+.include spice/trasink_core.spice
+.include benches/env_load.spice
+.include benches/env_awake.spice
+* timeline (s): strobe edges; the first injection of each code; injection spacing
+.param ts0=0.2u ts1=4.4u tv0=2.2u tv1=6.4u tgap=1u
+* injection pulses: triangles, 2 ns rise, 2 ns fall
+.param tr=2n va=10m ia=5u
+Vdd vdd 0 dc {vdd}
+* the code on all eight bits through one kit buffer: low (code 0), high from 1 us, while
+* the strobe is high and the master latch holds; the strobe falls after code 0's
+* injections and rises at ts1 to load code 255
+Vcode sd 0 pwl(0 0 1u 0 {1u+200p} {vdd})
+Vstb sstb 0 pwl(0 0 {ts0} 0 {ts0+200p} {vdd} {ts1-0.2u} {vdd} {ts1-0.2u+200p} 0 {ts1} 0 {ts1+200p} {vdd})
+XBD dd sd vdrv 0 sg13g2_buf_1
+XBST stb sstb vdrv 0 sg13g2_buf_1
+* the probe: driver side vgc_ota (A), load side vgc (B); the series source's triangle at
+* tv0 and tv1, the shunt source's at tv0 + tgap and tv1 + tgap
+Vinj vgc_ota px dc 0 pwl(0 0 {tv0} 0 {tv0+tr} {va} {tv0+2*tr} 0 {tv1} 0 {tv1+tr} {va} {tv1+2*tr} 0)
+Iinj 0 px dc 0 pwl(0 0 {tv0+tgap} 0 {tv0+tgap+tr} {ia} {tv0+tgap+2*tr} 0 {tv1+tgap} 0 {tv1+tgap+tr} {ia} {tv1+tgap+2*tr} 0)
+Vfb px vgc dc 0
+Xdac vdd 0 iref iout dd dd dd dd dd dd dd dd stb pd en_bias boost en_loop rel_clamp park vgc_ota vgc trasink_core
+.control
+option klu
+set wr_singlescale
+set wr_vecnames
+* the gates table of both codes lives in the const plot
+let code = vector(2)
+let vddf = vector(2)
+let vdump = vector(2)
+let go0 = vector(2)
+let gd0 = vector(2)
+let go1 = vector(2)
+let gd1 = vector(2)
+let go2 = vector(2)
+let gd2 = vector(2)
+let go3 = vector(2)
+let gd3 = vector(2)
+let go4 = vector(2)
+let gd4 = vector(2)
+let go5 = vector(2)
+let gd5 = vector(2)
+let go6 = vector(2)
+let gd6 = vector(2)
+let go7 = vector(2)
+let gd7 = vector(2)
+let const.code[1] = 255
+save v(vgc_ota) v(px) vinj#branch vfb#branch v(vdd) v(iout) v(stb) v(xdac.vddf) v(xdac.vdump) v(xdac.go0) v(xdac.gd0) v(xdac.go1) v(xdac.gd1) v(xdac.go2) v(xdac.gd2) v(xdac.go3) v(xdac.gd3) v(xdac.go4) v(xdac.gd4) v(xdac.go5) v(xdac.gd5) v(xdac.go6) v(xdac.gd6) v(xdac.go7) v(xdac.gd7)
+* 0.25 ns maximum step: 40 points a period at 100 MHz
+tran 0.25n 8.4u 0 0.25n
+* the injections' times, from the deck's parameters
+let tv = vector(2)
+let tv[0] = 2.2u
+let tv[1] = 6.4u
+let gap = 1u
+let n = length(time)
+let j = 0
+while j < 2
+  * kg: the last time point 10 ns before the first injection, where the gates are read;
+  * k0..k1: the record, from 10 ns before the first injection to the second's window end
+  let kg = floor(mean(time lt (tv[j] - 10n)) * n + 0.5) - 1
+  let k1 = floor(mean(time lt (tv[j] + 2 * gap)) * n + 0.5) - 1
+  let const.vddf[j] = v(xdac.vddf)[kg]
+  let const.vdump[j] = v(xdac.vdump)[kg]
+  let const.go0[j] = v(xdac.go0)[kg]
+  let const.gd0[j] = v(xdac.gd0)[kg]
+  let const.go1[j] = v(xdac.go1)[kg]
+  let const.gd1[j] = v(xdac.gd1)[kg]
+  let const.go2[j] = v(xdac.go2)[kg]
+  let const.gd2[j] = v(xdac.gd2)[kg]
+  let const.go3[j] = v(xdac.go3)[kg]
+  let const.gd3[j] = v(xdac.gd3)[kg]
+  let const.go4[j] = v(xdac.go4)[kg]
+  let const.gd4[j] = v(xdac.gd4)[kg]
+  let const.go5[j] = v(xdac.go5)[kg]
+  let const.gd5[j] = v(xdac.gd5)[kg]
+  let const.go6[j] = v(xdac.go6)[kg]
+  let const.gd6[j] = v(xdac.gd6)[kg]
+  let const.go7[j] = v(xdac.go7)[kg]
+  let const.gd7[j] = v(xdac.gd7)[kg]
+  if j = 0
+    let vsd_ret = v(vdd)[kg] - v(iout)[kg]
+    echo "vsd_return_code0_v = $&vsd_ret"
+    let tt0 = time[kg,k1]
+    let vfwd0 = v(px)[kg,k1]
+    let vret0 = v(vgc_ota)[kg,k1]
+    let ifwd0 = i(Vfb)[kg,k1]
+    let iret0 = i(Vinj)[kg,k1]
+  else
+    let tt1 = time[kg,k1]
+    let vfwd1 = v(px)[kg,k1]
+    let vret1 = v(vgc_ota)[kg,k1]
+    let ifwd1 = i(Vfb)[kg,k1]
+    let iret1 = i(Vinj)[kg,k1]
+  end
+  let j = j + 1
+end
+setplot new
+let time = tran1.tt0
+let vfwd = tran1.vfwd0
+let vret = tran1.vret0
+let ifwd = tran1.ifwd0
+let iret = tran1.iret0
+setscale time
+wrdata looptran_code0.txt vfwd vret ifwd iret
+setplot new
+let time = tran1.tt1
+let vfwd = tran1.vfwd1
+let vret = tran1.vret1
+let ifwd = tran1.ifwd1
+let iret = tran1.iret1
+setscale time
+wrdata looptran_fs.txt vfwd vret ifwd iret
+setplot const
+setscale code
+wrdata gates.txt go0 go1 go2 go3 go4 go5 go6 go7 gd0 gd1 gd2 gd3 gd4 gd5 gd6 gd7 vddf vdump
+.endc
+.end

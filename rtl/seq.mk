@@ -1,0 +1,84 @@
+# rtl/seq.mk: the wake-up sequencer. Included by the top Makefile, or run on
+# its own from the project root:  make -f rtl/seq.mk seq
+#
+#   seq          build/seq/sequencer.vvp (RTL for d_cosim, Icarus) and
+#                build/seq/sequencer_cells.spice (synthesised netlist on the
+#                kit cells' transistor netlists, .subckt sequencer_cells)
+#   seq_vvp      the .vvp only           seq_cells   the netlist only
+#   seq_try      benches/seq_try.sp: RTL (d_cosim) and cells side by side,
+#                typical corner, in $(SEQ_RUN)/try (about 1 min)
+#   seq_pd       scripts/seq/seq_pd_try.sp: power-down current with the clock
+#                running, fast_hot corner, in $(SEQ_RUN)/pd (about 1.2 min)
+#   seq_clean    removes build/seq
+#
+# Tools: iverilog/vvp 13, yosys (read_slang built in), python3, ngspice 45.
+
+SEQ_MK    := $(lastword $(MAKEFILE_LIST))
+SEQ_ROOT  := $(abspath $(dir $(SEQ_MK))/..)
+SEQ_SAVED_GOAL := $(.DEFAULT_GOAL)
+
+PDK_ROOT  ?= /opt/pdk
+SEQ_PDK   ?= $(PDK_ROOT)/ihp-sg13g2
+SEQ_SC    := $(SEQ_PDK)/libs.ref/sg13g2_stdcell
+SEQ_LIB   ?= $(SEQ_SC)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+SEQ_CELLS_SPICE := $(SEQ_SC)/spice/sg13g2_stdcell.spice
+SEQ_CELLS_V     := $(SEQ_SC)/verilog/sg13g2_stdcell.v
+SEQ_UDP_V       := $(SEQ_SC)/verilog/sg13g2_udp.v
+
+SEQ_RTL   := $(SEQ_ROOT)/rtl/sequencer.sv
+SEQ_SCR   := $(SEQ_ROOT)/scripts/seq
+SEQ_BUILD := $(SEQ_ROOT)/build/seq
+SEQ_RUN   ?= /tmp/seq_work
+SEQ_PORTS := clk pd en_bias boost en_loop rel_clamp park rdy VDD VSS
+
+.PHONY: seq seq_vvp seq_cells seq_try seq_pd seq_clean
+
+seq: seq_vvp seq_cells
+seq_vvp: $(SEQ_BUILD)/sequencer.vvp
+seq_cells: $(SEQ_BUILD)/sequencer_cells.spice
+
+$(SEQ_BUILD):
+	mkdir -p $@
+
+# RTL for d_cosim. The kit's cell models come in as library files (-l), so
+# only the instantiated sg13g2_lgcp_1 is elaborated and "sequencer" is the
+# one top module that d_cosim looks for. The kit file's own "sorry: ifnone"
+# and implicit-wire notes are left in the log; the rest is shown.
+$(SEQ_BUILD)/sequencer.vvp: $(SEQ_RTL) | $(SEQ_BUILD)
+	iverilog -g2012 -Wall -s sequencer -o $@ $(SEQ_RTL) \
+	    -l $(SEQ_CELLS_V) -l $(SEQ_UDP_V) 2> $(SEQ_BUILD)/iverilog.log \
+	    || { cat $(SEQ_BUILD)/iverilog.log; rm -f $@; exit 1; }
+	@grep -v -e '$(SEQ_SC)/verilog/' $(SEQ_BUILD)/iverilog.log || true
+
+# Synthesis (Yosys, typical Liberty), then the SPICE netlist with each
+# instance's pins in the order of its cell's .subckt line.
+$(SEQ_BUILD)/sequencer_syn.json: $(SEQ_RTL) $(SEQ_SCR)/synth.tcl | $(SEQ_BUILD)
+	rm -f $@
+	TMPDIR=/tmp SEQ_LIB=$(SEQ_LIB) SEQ_RTL=$(SEQ_RTL) SEQ_OUT=$(SEQ_BUILD) \
+	    yosys -q -l $(SEQ_BUILD)/yosys.log -c $(SEQ_SCR)/synth.tcl
+	@sed -n '/cells$$/,/Chip area/p' $(SEQ_BUILD)/sequencer_stat.txt
+
+$(SEQ_BUILD)/sequencer_cells.spice: $(SEQ_BUILD)/sequencer_syn.json \
+                                    $(SEQ_SCR)/yosys2spice.py
+	python3 $(SEQ_SCR)/yosys2spice.py $< $(SEQ_CELLS_SPICE) sequencer \
+	    sequencer_cells "$(SEQ_PORTS)" $@
+
+seq_try: seq
+	bash $(SEQ_SCR)/run_deck.sh $(SEQ_ROOT)/benches/seq_try.sp \
+	    $(SEQ_RUN)/try $(SEQ_ROOT)
+
+seq_pd: seq_cells
+	bash $(SEQ_SCR)/run_deck.sh $(SEQ_SCR)/seq_pd_try.sp \
+	    $(SEQ_RUN)/pd $(SEQ_ROOT)
+
+seq_clean:
+	rm -rf $(SEQ_BUILD)
+
+# Included: leave the top Makefile's default goal alone. On its own: "seq".
+ifneq ($(SEQ_SAVED_GOAL),)
+.DEFAULT_GOAL := $(SEQ_SAVED_GOAL)
+else ifeq ($(words $(MAKEFILE_LIST)),1)
+.DEFAULT_GOAL := seq
+else
+.DEFAULT_GOAL :=
+endif
