@@ -1,6 +1,7 @@
 * function: the whole trasink macro, woken from power-down by its sequencer (RTL through
 * d_cosim, kit-cell outputs), then codes 0, 1, 2, 4 ... 128, 255 loaded by the strobe at
 * 2 MS/s. Figure: the largest |I(code) - code x 200 uA/255| in LSB (0.784 uA).
+* Also printed, a line a code: 'table CODE I_uA IDEAL_uA ERROR_LSB' (make demo prints it).
 * Timing: PD released at 0.5 us (RDY about 1.8 us later); strobe edges every 500 ns from
 * 3.0 us; each code is sampled 450 ns after its edge. CLK 8 MHz, and every input, through
 * kit buffers on the drivers' own source.
@@ -27,7 +28,8 @@ Vd4 s4 0 pwl(0 0 {t0+2.25u} 0 {t0+2.2502u} {vdd} {t0+2.75u} {vdd} {t0+2.7502u} 0
 Vd5 s5 0 pwl(0 0 {t0+2.75u} 0 {t0+2.7502u} {vdd} {t0+3.25u} {vdd} {t0+3.2502u} 0 {t0+4.25u} 0 {t0+4.2502u} {vdd})
 Vd6 s6 0 pwl(0 0 {t0+3.25u} 0 {t0+3.2502u} {vdd} {t0+3.75u} {vdd} {t0+3.7502u} 0 {t0+4.25u} 0 {t0+4.2502u} {vdd})
 Vd7 s7 0 pwl(0 0 {t0+3.75u} 0 {t0+3.7502u} {vdd} {t0+4.25u} {vdd} {t0+4.2502u} {vdd})
-Vstb sstb 0 pulse(0 {vdd} {t0} 200p 200p 0.25u 0.5u)
+* the strobe is high for 150 ns, so the data change 100 ns after the slave latch has closed
+Vstb sstb 0 pulse(0 {vdd} {t0} 200p 200p 0.15u 0.5u)
 XBD0 d0 s0 vdrv 0 sg13g2_buf_1
 XBD1 d1 s1 vdrv 0 sg13g2_buf_1
 XBD2 d2 s2 vdrv 0 sg13g2_buf_1
@@ -59,6 +61,11 @@ while n < 10
   let ts = 3.45u + n*0.5u
   meas tran ic find i(Vout) at=$&ts
   let err = abs(ic - codes[n]*lsb)/lsb
+  let c = codes[n]
+  let ic_ua = ic*1e6
+  let ideal_ua = codes[n]*lsb*1e6
+  let serr = (ic - codes[n]*lsb)/lsb
+  echo "table $&c $&ic_ua $&ideal_ua $&serr"
   if err > worst
     let worst = err
   end

@@ -1,5 +1,5 @@
 * linearity: static DNL and INL of trasink, all 256 codes set through the latches (DR-1)
-* Each code is loaded by a real strobe edge (kit buffers, 200 ps source edges) at 2 MS/s
+* Each code is loaded by a real strobe edge (kit buffers, 1 ns source edges) at 2 MS/s
 * (tc = 500 ns) and sampled 475 ns after its edge, once the output has settled
 * (settling to 0.5 LSB takes < 300 ns; the sample window is checked against a 1 us
 * run: agreement within 0.002 LSB). At each sample the switch-gate levels are recorded
@@ -10,17 +10,18 @@
 .include benches/env_awake.spice
 .param tc=500n
 Vdd vdd 0 dc {vdd}
-* code k is on D from (k - 0.1) tc to (k + 0.9) tc; the strobe rises at (k + 0.5) tc.
+* code k is on D from (k - 0.1) tc to (k + 0.9) tc; the strobe rises at (k + 0.5) tc and
+* falls at (k + 0.75) tc: 0.6 tc of set-up, and the data hold 0.15 tc after the slave closes.
 * Bit b is a square wave of period 2^(b+1) tc, so the D bus counts 0 .. 255.
-Vd0 s0 0 pulse(0 {vdd} {1*tc-0.1*tc} 200p 200p {1*tc-200p} {2*tc})
-Vd1 s1 0 pulse(0 {vdd} {2*tc-0.1*tc} 200p 200p {2*tc-200p} {4*tc})
-Vd2 s2 0 pulse(0 {vdd} {4*tc-0.1*tc} 200p 200p {4*tc-200p} {8*tc})
-Vd3 s3 0 pulse(0 {vdd} {8*tc-0.1*tc} 200p 200p {8*tc-200p} {16*tc})
-Vd4 s4 0 pulse(0 {vdd} {16*tc-0.1*tc} 200p 200p {16*tc-200p} {32*tc})
-Vd5 s5 0 pulse(0 {vdd} {32*tc-0.1*tc} 200p 200p {32*tc-200p} {64*tc})
-Vd6 s6 0 pulse(0 {vdd} {64*tc-0.1*tc} 200p 200p {64*tc-200p} {128*tc})
-Vd7 s7 0 pulse(0 {vdd} {128*tc-0.1*tc} 200p 200p {128*tc-200p} {256*tc})
-Vstb sstb 0 pulse(0 {vdd} {0.5*tc} 200p 200p {0.4*tc} {tc})
+Vd0 s0 0 pulse(0 {vdd} {1*tc-0.1*tc} 1n 1n {1*tc-1n} {2*tc})
+Vd1 s1 0 pulse(0 {vdd} {2*tc-0.1*tc} 1n 1n {2*tc-1n} {4*tc})
+Vd2 s2 0 pulse(0 {vdd} {4*tc-0.1*tc} 1n 1n {4*tc-1n} {8*tc})
+Vd3 s3 0 pulse(0 {vdd} {8*tc-0.1*tc} 1n 1n {8*tc-1n} {16*tc})
+Vd4 s4 0 pulse(0 {vdd} {16*tc-0.1*tc} 1n 1n {16*tc-1n} {32*tc})
+Vd5 s5 0 pulse(0 {vdd} {32*tc-0.1*tc} 1n 1n {32*tc-1n} {64*tc})
+Vd6 s6 0 pulse(0 {vdd} {64*tc-0.1*tc} 1n 1n {64*tc-1n} {128*tc})
+Vd7 s7 0 pulse(0 {vdd} {128*tc-0.1*tc} 1n 1n {128*tc-1n} {256*tc})
+Vstb sstb 0 pulse(0 {vdd} {0.5*tc} 1n 1n {0.25*tc} {tc})
 XBD0 d0 s0 vdrv 0 sg13g2_buf_1
 XBD1 d1 s1 vdrv 0 sg13g2_buf_1
 XBD2 d2 s2 vdrv 0 sg13g2_buf_1
@@ -32,9 +33,12 @@ XBD7 d7 s7 vdrv 0 sg13g2_buf_1
 XBST stb sstb vdrv 0 sg13g2_buf_1
 Xdac vdd 0 iref iout d0 d1 d2 d3 d4 d5 d6 d7 stb pd en_bias boost en_loop rel_clamp park vgc vgc trasink_core
 .control
-* KLU for speed (transient only); gear with a looser truncation tolerance: the
-* edges' shape does not matter here, and samples agree with the default within 0.002 LSB
-option klu trtol=20 method=gear
+* KLU for speed (transient only). Gear integration with the default truncation
+* tolerance, a 20 ns maximum step, 1 ns source edges and rshunt = 1 GOhm from every node
+* to ground (at most 1.3 nA a node, under 0.002 LSB on any code). Other settings stopped
+* some mismatch runs at an edge with "timestep too small" at the reference node (2 pF,
+* 50 MOhm) or at the load, or latched wrong bits (doc/failures.md).
+option klu method=gear rshunt=1e9
 save vout#branch v(xdac.go0) v(xdac.go1) v(xdac.go2) v(xdac.go3) v(xdac.go4) v(xdac.go5) v(xdac.go6) v(xdac.go7) v(xdac.gd0) v(xdac.gd1) v(xdac.gd2) v(xdac.gd3) v(xdac.gd4) v(xdac.gd5) v(xdac.gd6) v(xdac.gd7) v(xdac.vddf) v(xdac.vdump)
 * the sampled tables live in the const plot, made before the analysis so they outlast it
 let ncode = 256
@@ -58,7 +62,7 @@ let go6 = vector(ncode)
 let gd6 = vector(ncode)
 let go7 = vector(ncode)
 let gd7 = vector(ncode)
-tran 10n 128.25u 0 100n
+tran 10n 128.25u 0 20n
 let tc = 500n
 * sample k: 0.95 tc (475 ns) after its strobe edge; a failed measure voids the run.
 * i(Vout) is the current into IOUT, the current the DAC sinks (positive).

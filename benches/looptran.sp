@@ -1,24 +1,26 @@
 * looptran: phase margin of trasink's output regulation loop at code 0 and at code 255,
 * measured in the transient (Middlebrook's double injection, by pulses)
-* The same break and probe as benches/loop.sp: Vinj (series voltage) + Iinj (shunt
+* The loop is broken at VGC: Vinj (series voltage) + Iinj (shunt
 * current) + Vfb (0 V ammeter) between the OTA's output vgc_ota and the output cascode's
 * gate vgc, every load in place on both sides. Each code is loaded by a real strobe edge
 * (DR-1, first form), so no operating point has to hold a latch: code 0 at 0.2 us, code
-* 255 at 4.4 us. About 2 us after each edge, with the output settled, Vinj puts out a
+* 255 at 9.4 us. 4 us after code 0's edge and 5 us after code 255's, with the output
+* settled (at full scale a part of the step settles with ~0.5 us: 2 us after the edge it
+* still drifted by 20 uV, as large as the response at the break), Vinj puts out a
 * 10 mV triangle (2 ns rise and fall: its spectrum is within 13 % of flat to 100 MHz),
-* and 1 us later Iinj a 5 uA triangle of the same shape (10 fC: about 4 mV on the ~2.6 pF
-* of vgc). Each response has 1 us to die out. The post script (python3 -m trameas
+* and 2.5 us later Iinj a 5 uA triangle of the same shape (10 fC: about 4 mV on the ~2.6 pF
+* of vgc). Each response has 2.5 us to die out. The post script (python3 -m trameas
 * txloop) takes the Fourier transform of each response less its value just before its
 * injection and forms T = (Tv Ti - 1) / (Tv + Ti + 2) from 1 to 100 MHz.
 * Tables: looptran_code0.txt, looptran_fs.txt (time vfwd vret ifwd iret over both
 * injections of one code); gates.txt (the switch gates just before each code's first
 * injection, for python3 -m trameas gates). Printed: the keep-alive return's VSD at code
-* 0 (DR-5), as benches/loop.sp does.
+* 0 (DR-5).
 .include spice/trasink_core.spice
 .include benches/env_load.spice
 .include benches/env_awake.spice
 * timeline (s): strobe edges; the first injection of each code; injection spacing
-.param ts0=0.2u ts1=4.4u tv0=2.2u tv1=6.4u tgap=1u
+.param ts0=0.2u ts1=9.4u tv0=4.2u tv1=14.4u tgap=2.5u
 * injection pulses: triangles, 2 ns rise, 2 ns fall
 .param tr=2n va=10m ia=5u
 Vdd vdd 0 dc {vdd}
@@ -61,13 +63,13 @@ let go7 = vector(2)
 let gd7 = vector(2)
 let const.code[1] = 255
 save v(vgc_ota) v(px) vinj#branch vfb#branch v(vdd) v(iout) v(stb) v(xdac.vddf) v(xdac.vdump) v(xdac.go0) v(xdac.gd0) v(xdac.go1) v(xdac.gd1) v(xdac.go2) v(xdac.gd2) v(xdac.go3) v(xdac.gd3) v(xdac.go4) v(xdac.gd4) v(xdac.go5) v(xdac.gd5) v(xdac.go6) v(xdac.gd6) v(xdac.go7) v(xdac.gd7)
-* 0.25 ns maximum step: 40 points a period at 100 MHz
-tran 0.25n 8.4u 0 0.25n
+* 0.5 ns maximum step: 20 points a period at 100 MHz
+tran 0.5n 19.5u 0 0.5n
 * the injections' times, from the deck's parameters
 let tv = vector(2)
-let tv[0] = 2.2u
-let tv[1] = 6.4u
-let gap = 1u
+let tv[0] = 4.2u
+let tv[1] = 14.4u
+let gap = 2.5u
 let n = length(time)
 let j = 0
 while j < 2

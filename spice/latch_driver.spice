@@ -5,32 +5,45 @@
 * park forces the bit to the dump side (DR-2); pd forces both gates to VSS (DR-3).
 * Logic devices at minimum length; NMOS 0.5 um, PMOS 1 um (about equal drive).
 .subckt latch_driver d stb park pd go gd vddf vdump vdd vss
-* local complements
+* local complements. Both clock phases of the latch are made here, stbb = not stb and
+* stbi = not stbb, so that the master opens only after the slave has begun to close: with
+* stb straight from the pin on one side of each gate and a local inverter on the other, the
+* two were both open for one inverter delay at the falling edge of stb, and data that
+* changed at that edge went through (a zero hold time on the falling edge).
 XI1P stbb stb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XI1N stbb stb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XI4P stbi stbb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XI4N stbi stbb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XI2P pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XI2N pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XI3P parkb park vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XI3N parkb park vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-* master: transparent while stb is low
-XT1N d stbb m1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XT1P d stb m1 vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* input inverter: di = not d (one more gate delay from the pin to the master, on top of
+* the phase skew above)
+XI0P di d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XI0N di d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* master: transparent while stb is low; m1 = not d, m1b = d
+XT1N di stbb m1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XT1P di stbi m1 vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XM1P m1b m1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XM1N m1b m1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * master keeper (weak, long L) closes through a gate that conducts while stb is high
 XM2P m1k m1b vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 XM2N m1k m1b vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
-XT2N m1k stb m1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XT2N m1k stbi m1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XT2P m1k stbb m1 vdd sg13_lv_pmos w=1u l=0.13u ng=1
-* slave: transparent while stb is high; s1 = not q
-XT3N m1b stb s1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* slave: transparent while stb is high; s1 = d, qn = not d
+XT3N m1b stbi s1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XT3P m1b stbb s1 vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XS1P q s1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XS1N q s1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XS2P s1k q vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
-XS2N s1k q vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
+XS1P qn s1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XS1N qn s1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XS2P s1k qn vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
+XS2N s1k qn vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
 XT4N s1k stbb s1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XT4P s1k stb s1 vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XT4P s1k stbi s1 vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* q = d, buffered from the storage node for the logic below
+XS3P q qn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XS3N q qn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * non = NAND3(q, parkb, pdb): low when the bit drives the output
 XA1P non q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XA2P non parkb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1

@@ -14,7 +14,7 @@ Xctl en_bias boost en_loop rel_clamp en_biasb boostb en_loopb rel_clampb vdd vss
 Xref iref vg vx vbc vbcp en_bias en_biasb boostb vdd vss ref_mirror
 Xbias iref vbc vdump vbcp vddf ib_ota en_bias en_biasb vdd vss bias_gen
 Xarr u0 u1 u2 u3 u4 u5 u6 u7 vx vg vss unit_array
-Xsw u0 u1 u2 u3 u4 u5 u6 u7 go0 go1 go2 go3 go4 go5 go6 go7 gd0 gd1 gd2 gd3 gd4 gd5 gd6 gd7 sum vdd vss switches
+Xsw u0 u1 u2 u3 u4 u5 u6 u7 go0 go1 go2 go3 go4 go5 go6 go7 gd0 gd1 gd2 gd3 gd4 gd5 gd6 gd7 sum vdd en_biasb vss switches
 Xl0 d0 stb park pd go0 gd0 vddf vdump vdd vss latch_driver
 Xl1 d1 stb park pd go1 gd1 vddf vdump vdd vss latch_driver
 Xl2 d2 stb park pd go2 gd2 vddf vdump vdd vss latch_driver

@@ -1,4 +1,4 @@
-"""python3 -m trameas <linearity|gates|settling|wakeup|ripple|loop> FILE [options]
+"""python3 -m trameas <linearity|gates|settling|wakeup|ripple|loop|txloop> FILE [options]
 
 Prints one figure a line, 'name = value', on stdout. On any problem it prints
 a message on stderr, no figure, and exits 1 (2 for a wrong command line).
@@ -14,6 +14,7 @@ from . import linearity as lin
 from . import loopgain
 from . import ripple as rip
 from . import settling as st
+from . import txloop
 from .table import read_waveform
 
 
@@ -69,15 +70,24 @@ def run_ripple(args):
             ("ripple_periods", result.periods)]
 
 
-def run_loop(args):
-    freq, t, _, _ = loopgain.loop_gain(args.file)
-    result = loopgain.crossover(freq, t)
+def _margin_figures(result, allow_multiple):
     many = len(result.crossings)
-    if many > 1 and not args.allow_multiple_crossings:
+    if many > 1 and not allow_multiple:
         listed = ", ".join(f"{fc:.4g} Hz ({pm:.1f} deg)" for fc, pm in result.crossings)
         raise MeasurementError(f"|T| crosses 1 {many} times: {listed}; the first is "
                                f"fc = {result.fc:.6g} Hz, pm = {result.pm:.4g} deg")
     return [("pm_deg", result.pm), ("fc_hz", result.fc), ("crossings", many)]
+
+
+def run_loop(args):
+    freq, t, _, _ = loopgain.loop_gain(args.file)
+    return _margin_figures(loopgain.crossover(freq, t), args.allow_multiple_crossings)
+
+
+def run_txloop(args):
+    result = txloop.phase_margin(args.file, fmin=args.fmin, fmax=args.fmax,
+                                 per_decade=args.per_decade)
+    return _margin_figures(result, args.allow_multiple_crossings)
 
 
 def _parser():
@@ -134,6 +144,18 @@ def _parser():
                      help="fit a linear drift too")
 
     sub = command("loop", run_loop, "phase margin by double injection")
+    sub.add_argument("--allow-multiple-crossings", action="store_true",
+                     help="report the first of several unity crossings instead of failing")
+
+    sub = command("txloop", run_txloop,
+                  "phase margin by double injection of pulses in a transient")
+    sub.add_argument("--fmin", type=float, default=txloop.FMIN,
+                     help=f"lowest frequency in Hz (default {txloop.FMIN:g})")
+    sub.add_argument("--fmax", type=float, default=txloop.FMAX,
+                     help=f"highest frequency in Hz (default {txloop.FMAX:g})")
+    sub.add_argument("--per-decade", type=int, default=txloop.PER_DECADE,
+                     help=f"frequencies a decade on the log grid (default "
+                          f"{txloop.PER_DECADE})")
     sub.add_argument("--allow-multiple-crossings", action="store_true",
                      help="report the first of several unity crossings instead of failing")
     return parser

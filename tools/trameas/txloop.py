@@ -44,7 +44,7 @@ The measurement fails when:
   - an injection is missing, is not one short pulse, starts at the record's
     first point (nothing before it to subtract), or overlaps the other;
   - a response has not died out: in the last 10 % of its window it still
-    departs from its start by more than 5 % of its peak;
+    departs from its start by more than 5 % of its largest value after the pulse;
   - a step in a window is longer than 1 / (10 fmax): fewer than 10 points a
     period at the top frequency;
   - an injection's spectrum falls below a quarter of its level at fmin
@@ -70,7 +70,7 @@ FMAX = 100e6                # Hz
 PER_DECADE = 50             # log grid points a decade
 MIN_POINTS = 10             # samples a period at fmax, at the longest step
 TAIL_SHARE = 0.10           # the end of a window where the response must have died out
-TAIL_LIMIT = 0.05           # ... to this share of its peak
+TAIL_LIMIT = 0.05           # ... to this share of its largest value after the pulse
 ONSET = 1e-3                # share of the injection's peak that marks its start
 PULSE_SHARE = 0.10          # an injection is nonzero over less than this share of its window
 FLAT = 0.25                 # the injection's spectrum in the band, against its level at fmin
@@ -82,6 +82,7 @@ class Window:
     kind: str                   # "voltage" or "current"
     start: int                  # index of the last point before the injection
     stop: int                   # index of the window's last point (inclusive)
+    pulse_end: int = 0          # index of the injection's last point above ONSET
 
 
 def read_record(path):
@@ -91,6 +92,11 @@ def read_record(path):
         raise MeasurementError(f"{path}:1: header '{' '.join(names)}', expected "
                                f"'{' '.join(COLUMNS)}'")
     return tuple(data[:, k] for k in range(len(COLUMNS)))
+
+
+_PROBE = ("the record's injections are vret - vfwd (KVL around Vinj) and ifwd - iret "
+          "(KCL at X): a probe source turned round, or a column of the wrong sign or "
+          "node, breaks them")
 
 
 def _pulse(t, excitation, kind):
@@ -112,15 +118,14 @@ def split(t, vfwd, vret, ifwd, iret):
     point before the next one (or to the end)."""
     pulses = {"voltage": _pulse(t, vret - vfwd, "voltage"),
               "current": _pulse(t, ifwd - iret, "current")}
-    order = sorted(pulses, key=lambda kind: pulses[kind][0])
-    (first_kind, second_kind) = order
-    if pulses[first_kind][1] >= pulses[second_kind][0]:
-        raise MeasurementError(f"the {first_kind} injection is still on when the "
-                               f"{second_kind} injection starts "
-                               f"({t[pulses[second_kind][0]]:.6g} s): one at a time")
-    second_start = pulses[second_kind][0] - 1
-    windows = [Window(first_kind, pulses[first_kind][0] - 1, second_start),
-               Window(second_kind, second_start, len(t) - 1)]
+    early, late = sorted(pulses, key=lambda kind: pulses[kind][0])
+    if pulses[early][1] >= pulses[late][0]:
+        raise MeasurementError(
+            f"the {early} injection is still on when the {late} injection starts "
+            f"({t[pulses[late][0]]:.6g} s): they must come one at a time; or {_PROBE}")
+    boundary = pulses[late][0] - 1
+    windows = [Window(early, pulses[early][0] - 1, boundary, pulses[early][1]),
+               Window(late, boundary, len(t) - 1, pulses[late][1])]
     for window in windows:
         first, last = pulses[window.kind]
         span = t[window.stop] - t[window.start]
@@ -128,8 +133,8 @@ def split(t, vfwd, vret, ifwd, iret):
             raise MeasurementError(
                 f"the {window.kind} injection is on from {t[first]:.6g} s to "
                 f"{t[last]:.6g} s, more than {PULSE_SHARE:.0%} of its window "
-                f"({t[window.start]:.6g} s to {t[window.stop]:.6g} s): not one short "
-                "pulse, or no injection at all (noise)")
+                f"({t[window.start]:.6g} s to {t[window.stop]:.6g} s): it is not one "
+                f"short pulse; or {_PROBE}")
     return windows
 
 
@@ -182,18 +187,25 @@ def _check_window(t, window, fmax):
 
 
 def _check_died_out(t, y, name, window):
-    """The response must be back within TAIL_LIMIT of its peak over the last TAIL_SHARE."""
+    """After the injection has ended, the response must fall to TAIL_LIMIT of its largest
+    value since then over the last TAIL_SHARE of the window. The peak is taken after the
+    pulse, not during it: the pulse itself would hide a ringing that the window cuts."""
     tw = t[window.start:window.stop + 1]
     peak = np.max(np.abs(y))
     if not peak > 0:
         raise MeasurementError(f"{name} does not move after the {window.kind} injection")
+    after = tw > t[window.pulse_end]
+    if not np.any(after):
+        raise MeasurementError(f"the {window.kind} injection lasts to the window's end")
+    free = np.max(np.abs(y[after]))
     tail = tw >= tw[-1] - TAIL_SHARE * (tw[-1] - tw[0])
     left = np.max(np.abs(y[tail]))
-    if left > TAIL_LIMIT * peak:
+    if left > TAIL_LIMIT * free:
         raise MeasurementError(
             f"{name} has not died out after the {window.kind} injection: "
-            f"{left / peak:.1%} of its peak in the last {TAIL_SHARE:.0%} of the window "
-            f"({tw[0]:.6g} s to {tw[-1]:.6g} s); lengthen the window")
+            f"{left / free:.1%} of its largest value after the pulse in the last "
+            f"{TAIL_SHARE:.0%} of the window ({tw[0]:.6g} s to {tw[-1]:.6g} s); "
+            "lengthen the window")
 
 
 def _check_spectrum(freq, excitation, kind):
@@ -243,9 +255,10 @@ def spectra(path, freq):
             y = x[span] - x[window.start]
             _check_died_out(t, y, name, window)
             responses[name] = fourier(tw, y, freq)
-        a, b = (signals[1][0], signals[0][0])   # return less forward: the injection
-        excitation = (responses[a] - responses[b] if window.kind == "voltage"
-                      else responses[b] - responses[a])
+        if window.kind == "voltage":        # Vinj = vret - vfwd
+            excitation = responses["vret"] - responses["vfwd"]
+        else:                               # Iinj = ifwd - iret
+            excitation = responses["ifwd"] - responses["iret"]
         _check_spectrum(freq, excitation, window.kind)
         result.update(responses)
     for name in ("vfwd", "ifwd"):

@@ -1,0 +1,56 @@
+# trasink: build, demo and check.
+#
+#   make            build everything the benches need, from source:
+#                   spice/unit_array.spice (typed out by spice/gen_unit_array.py; the
+#                   build checks that the committed file is the script's output),
+#                   build/seq/sequencer.vvp (the RTL for d_cosim, Icarus) and
+#                   build/seq/sequencer_cells.spice (Yosys onto sg13g2_stdcell, on the
+#                   kit cells' transistor netlists)
+#   make gmid       rebuild the gm/ID tables and plots under gmid/
+#   make demo       the function bench at the typical corner: the code-to-current table
+#   make test       the measurement code's tests (pytest)
+#   make check      what CI runs: build, gmid, test, then the whole sign-off
+#   make plots      doc/*.png from the last whole sign-off run (build/signoff/trasink)
+#
+# Tools: python3 with numpy (matplotlib for the plots, pytest for the tests), ngspice 45,
+# iverilog 13, yosys, and the sign-off command `signoff`.
+
+PYTHON ?= python3
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: all netlists gmid demo plots test check clean
+all: netlists seq
+
+include rtl/seq.mk
+
+netlists: build/unit_array.check
+
+build/unit_array.check: spice/gen_unit_array.py spice/unit_array.spice
+	mkdir -p build
+	$(PYTHON) spice/gen_unit_array.py > build/unit_array.spice
+	cmp build/unit_array.spice spice/unit_array.spice || \
+	    { echo "spice/unit_array.spice is not the output of spice/gen_unit_array.py"; exit 1; }
+	touch $@
+
+gmid:
+	$(PYTHON) gmid/gmid.py
+
+# the function bench at the typical corner; prints the code-to-current table
+demo: all
+	signoff sim signoff/trasink.toml function --corner typical --out build/demo
+	@echo
+	@echo "code   I(IOUT) uA   ideal uA   error LSB"
+	@grep -h '^table ' build/demo/spec/function/typical/run.log | \
+	    awk '{printf "%4d   %10.3f   %8.3f   %9.3f\n", $$2, $$3, $$4, $$5}'
+
+plots:
+	$(PYTHON) doc/plots.py build/signoff/trasink
+
+test:
+	PYTHONPATH=tools $(PYTHON) -m pytest -q tests
+
+check: all gmid test
+	signoff run signoff/trasink.toml
+
+clean: seq_clean
+	rm -rf build

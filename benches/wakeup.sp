@@ -1,0 +1,62 @@
+* wakeup: from the power-down release, with the sequencer in the loop (RTL through d_cosim,
+* kit-cell outputs), until the mid-scale output stays within 0.5 LSB of its settled value.
+* Two macros share the one sequencer (d_cosim runs one RTL simulation a run): Xmid with
+* code 128 latched, Xfs with code 255 latched, each with its own reference and load. Both
+* codes are loaded by a strobe edge during power-down (0.3 us); PD falls at 1 us.
+* Also printed: |SUM - VX| of each macro when PARK drops (DR-2), and the full-scale wake-up.
+* The settled value is the mean of the last 10 % of the window (to 7 us).
+.include spice/trasink_core.spice
+.include $ROOT/spice/sequencer_cosim.spice
+.model sequencer_vvp d_cosim simulation="ivlng" delay=0.1n
++ sim_args=["$ROOT/build/seq/sequencer.vvp"]
+Vdd vdd 0 dc {vdd}
+Vdrv vdrv 0 dc {vdd}
+* reference and load of each macro: as benches/env_load.spice
+Iref1 0 iref1 dc 2u
+Rref1 iref1 0 50meg
+Cref1 iref1 0 2p
+XLD1 ld1 ld1 vdd vdd sg13_lv_pmos w=80u l=0.5u ng=16
+XCLD1 ld1 vdd cap_cmim w=36.5u l=36.5u
+Vout ld1 iout1 dc 0
+Iref2 0 iref2 dc 2u
+Rref2 iref2 0 50meg
+Cref2 iref2 0 2p
+XLD2 ld2 ld2 vdd vdd sg13_lv_pmos w=80u l=0.5u ng=16
+XCLD2 ld2 vdd cap_cmim w=36.5u l=36.5u
+Vout2 ld2 iout2 dc 0
+Vclk sclk 0 pulse(0 {vdd} 62.5n 200p 200p 62.3n 125n)
+Vpd spd 0 pwl(0 {vdd} 1u {vdd} 1.0002u 0)
+Vstb sstb 0 pulse(0 {vdd} 0.3u 200p 200p 0.25u 100u)
+Vhi shi 0 dc {vdd}
+Vlo slo 0 dc 0
+XBCK clk sclk vdrv 0 sg13g2_buf_1
+XBPD pd spd vdrv 0 sg13g2_buf_1
+XBST stb sstb vdrv 0 sg13g2_buf_1
+XBHI dhi shi vdrv 0 sg13g2_buf_1
+XBLO dlo slo vdrv 0 sg13g2_buf_1
+Xseq clk pd en_bias boost en_loop rel_clamp park rdy vdd 0 sequencer_cosim
+Xmid vdd 0 iref1 iout1 dlo dlo dlo dlo dlo dlo dlo dhi stb pd en_bias boost en_loop rel_clamp park vgc1 vgc1 trasink_core
+Xfs vdd 0 iref2 iout2 dhi dhi dhi dhi dhi dhi dhi dhi stb pd en_bias boost en_loop rel_clamp park vgc2 vgc2 trasink_core
+.control
+option klu
+save vout#branch vout2#branch v(pd) v(park) v(rdy) v(xmid.sum) v(xmid.vx) v(xfs.sum) v(xfs.vx)
+tran 1n 7u 0 5n
+meas tran t_park when v(park)=0.6 fall=1
+meas tran sm find v(xmid.sum) at=t_park
+meas tran xm find v(xmid.vx) at=t_park
+meas tran sf find v(xfs.sum) at=t_park
+meas tran xf find v(xfs.vx) at=t_park
+meas tran t_rdy when v(rdy)=0.6 rise=1
+let d1 = abs(sm - xm)*1000
+let d2 = abs(sf - xf)*1000
+echo "sum_vx_park_mid_mv = $&d1"
+echo "sum_vx_park_fs_mv = $&d2"
+set wr_singlescale
+set wr_vecnames
+let iout = i(Vout)
+let ifs = i(Vout2)
+let pdv = v(pd)
+wrdata wake.txt iout pdv
+wrdata wakefs.txt ifs pdv
+.endc
+.end

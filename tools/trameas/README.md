@@ -4,7 +4,7 @@ Each bench is an ngspice deck that writes a table with `wrdata`. Its post script
 reads that table and prints figures, one line each, as `name = value`. The
 post script runs from the project root:
 
-    PYTHONPATH=tools python3 -m trameas <linearity|settling|wakeup|ripple|loop> FILE [options]
+    PYTHONPATH=tools python3 -m trameas <linearity|gates|settling|wakeup|ripple|loop|txloop> FILE [options]
 
 Needs Python 3 and numpy. There is no wrapper script.
 
@@ -269,3 +269,20 @@ Every error is a `MeasurementError`.
 
 The tests run in about 1.5 s. Those that run ngspice (`ngspice -b` in a
 temporary folder) are skipped when ngspice is not installed.
+
+## txloop: the same double injection, by pulses in a transient
+
+benches/looptran.sp (the bench named loop) keeps the probe above but injects a
+short triangle from Vinj and, once its response has died out, one from Iinj,
+in one transient after each code has been loaded by a strobe edge (no
+operating point has to hold a latch). The record has the header
+`time vfwd vret ifwd iret`; tools/trameas/txloop.py takes each response less
+its value before its injection, transforms it over its window on a log grid
+(exact for the piecewise-linear record) and forms T as above. It fails on a
+response that has not died out by its window's end (over the last 10 % of
+the window, more than 5 % of its largest value after the pulse), on an
+injection that is not one short pulse, on steps too long for fmax, and on
+the cases of `loop`. Tests: tests/test_trameas_txloop.py on the two-pole loop
+of tests/cases/trameas_txloop_two_pole.cir.
+
+    PYTHONPATH=tools python3 -m trameas txloop run_dir/looptran_fs.txt --tag fs
