@@ -33,12 +33,14 @@ XBD7 d7 s7 vdrv 0 sg13g2_buf_1
 XBST stb sstb vdrv 0 sg13g2_buf_1
 Xdac vdd 0 iref iout d0 d1 d2 d3 d4 d5 d6 d7 stb pd en_bias boost en_loop rel_clamp park vgc vgc trasink_core
 .control
-* KLU for speed (transient only). Gear integration with the default truncation
-* tolerance, a 20 ns maximum step, 1 ns source edges and rshunt = 1 GOhm from every node
-* to ground (at most 1.3 nA a node, under 0.002 LSB on any code). Other settings stopped
-* some mismatch runs at an edge with "timestep too small" at the reference node (2 pF,
-* 50 MOhm) or at the load, or latched wrong bits (doc/failures.md).
-option klu method=gear rshunt=1e9
+* KLU for speed (transient only). Gear integration with a loose truncation tolerance
+* (trtol=20: samples agree with the default within 0.002 LSB, at half the run time), a
+* 20 ns maximum step (at 100 ns the integrator stepped over the latches' regeneration),
+* 1 ns source edges and rshunt = 1 GOhm from every node to ground (at most 1.3 nA a node,
+* under 0.002 LSB on any code). Without the last two, some mismatch runs stopped at an
+* edge with "timestep too small" at the reference node (2 pF, 50 MOhm) or at the load
+* (doc/failures.md).
+option klu trtol=20 method=gear rshunt=1e9
 save vout#branch v(xdac.go0) v(xdac.go1) v(xdac.go2) v(xdac.go3) v(xdac.go4) v(xdac.go5) v(xdac.go6) v(xdac.go7) v(xdac.gd0) v(xdac.gd1) v(xdac.gd2) v(xdac.gd3) v(xdac.gd4) v(xdac.gd5) v(xdac.gd6) v(xdac.gd7) v(xdac.vddf) v(xdac.vdump)
 * the sampled tables live in the const plot, made before the analysis so they outlast it
 let ncode = 256

@@ -137,9 +137,10 @@ schematic unless a line says otherwise.
   as did gear with the default trtol or a 10 ns maximum step. The whole run after that
   (trapezoidal, rshunt, 1 ns edges) stopped 9 of 30 runs (7 of them at slow_cold), at iref
   or ld. Gear with the default trtol, rshunt and 1 ns edges ran typical sample 6 past
-  its failing edge; backward Euler (maxord=1) was too slow to finish. Gear, default
-  trtol, rshunt=1e9, 1 ns source edges and a 20 ns maximum step were kept; see the
-  pending list for the runs that still stop.
+  its failing edge, but at about 1000 s a run (30 runs per whole sign-off); backward
+  Euler (maxord=1) was slower still. Kept: gear with trtol=20 (about 460 s a run),
+  rshunt=1e9, 1 ns source edges and a 20 ns maximum step; the pending list holds the
+  runs that still stop, if any.
 
 ## Loop operating point: gmin stepping chooses the latch states at every corner
 - Failed: in the whole sign-off run, the AC loop bench failed its gates check at every
