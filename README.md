@@ -43,7 +43,46 @@ is drawn yet). Requirements: ../shared/specification.md; the plan: ../shared/arc
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (every block as transistors on the kit's devices,
+with estimated wire loads; nothing is drawn yet), made by the clean-clone run of
+`.ci/run` (`signoff run signoff/trasink.toml`, whole) on this machine, with the
+benches and circuit of this commit. Worst over the mismatch samples where a row has them.
+Rows 1 and 2 (dnl, inl) are listed from the runs that finished; see below.
+
+| row | figure | limit | typical | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| dnl (10 samples) | linearity.dnl_lsb | <= 0.7 LSB | 0.54 (7 of 10 runs) | 0.61 (5 of 10) | 0.46 (7 of 10) |
+| inl (10 samples) | linearity.inl_lsb | <= 1.0 LSB | 0.35 (7 of 10) | 0.38 (5 of 10) | 0.35 (7 of 10) |
+| psrr_1mhz | psrr.ripple_1mhz_lsb | <= 0.25 LSB | 0.146 | 0.245 | 0.105 |
+| psrr_10mhz (stretch) | psrr.ripple_10mhz_lsb | <= 0.25 LSB | 0.248 | 0.277 (missed) | 0.244 |
+| settling | settling.t_settle_ns | <= 300 ns | 53.6 | 33.2 | 235.6 |
+| wakeup | wakeup.t_wake_us | <= 3 us | 2.05 | 1.95 | 2.39 |
+| pd_current | pd.i_pd_ua | <= 1 uA | 0.114 | 0.086 | 0.851 |
+| supply_current | supply.i_supply_ua | <= 400 uA | 205.3 | - | - |
+| function_typical | function.code_error_lsb | <= 5 LSB | 0.69 | - | - |
+| function | function.code_error_lsb | <= 10 LSB | 0.69 | 4.92 | 3.19 |
+| pm_code0 | loop.pm_code0_deg | >= 45 deg | 68.9 | 70.3 | 68.8 |
+| pm_full_scale | loop.pm_fs_deg | >= 45 deg | 74.7 | 75.4 | 73.9 |
+| pd_current_iref (project's own) | pd.i_pd_iref_ua | <= 1 uA | 0.114 | 0.086 | 0.853 |
+| latch_hold (project's own) | latch.wrong_codes | <= 0 | 0 | 0 | 0 |
+
+Also printed by the same run: wake-up at full scale 2.26 / 2.08 / 2.61 us and |SUM - VX|
+when PARK drops 0.44 / 2.1 / 2.2 mV (typical / slow_cold / fast_hot, DR-2); loop crossover
+11.5 / 10.8 / 11.7 MHz at code 0 and the return's VSD at code 0 0.249 / 0.341 / 0.138 V
+(DR-5); full scale 199.7 / 196.1 / 202.5 uA (settling bench).
+
+Not met yet (signoff/pending, printed by CI): 11 of the 30 linearity runs give no figure
+(10 stop in ngspice with "timestep too small" at a strobe or data edge, one latches a bit
+wrong through the same integration settings), so rows 1 and 2 stay open although every
+measured run meets them; the 10 MHz stretch row at slow_cold; and every part not built yet
+(the real-number model and model_agreement, the sequencer's self-checking bench, reset
+test and flow rows, the drawn array, the planted faults). doc/failures.md keeps each
+design failure met so far, doc/design_review.rst the review table.
+
+![DNL and INL, typical, the measured mismatch samples](doc/linearity_typical.png)
+![Function bench, typical](doc/function_typical.png)
+
+The two plots are written by `make plots` (doc/plots.py) from the same run.
 
 ## Set-up and use
 
@@ -62,4 +101,11 @@ On a fresh machine these two commands do all the set-up and run the work:
 
 `.ci/run` installs the packages that these use and then runs `make check`.
 
-TIMINGS
+## Run times (this machine, 8 cores)
+
+- One linearity run (one mismatch sample, 256 codes in one 128 us transient, gear,
+  trtol=20, 20 ns maximum step): about 460 s on one core with other runs beside it
+  (typical, sample 2); the 30 runs of a whole sign-off take about 30 minutes of its
+  40, eight at a time.
+- One whole CI run (`.ci/run` on a clean clone, empty HOME: packages, build, gm/ID tables,
+  103 tests, `signoff run` whole): 2427 s, of which `signoff run` 2414 s.
