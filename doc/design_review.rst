@@ -81,7 +81,8 @@ the README's table with their corner and run.
      - A long low-VT output cascode cannot give an 8 MHz crossover.
      - risks rows 3, 4, function at slow_cold
      - Output cascode L = 1 um (from the gm/ID tables' crossover), 100 um wide;
-       VGC checked at slow_cold full scale (0.73 V).
+       VGC at full scale 0.732 V at slow_cold (VDD 1.08 V), 0.650 V at typical, read
+       from the loop bench's full-scale record in the clean-clone CI run.
      - loop bench (phase margin and crossover), function bench at slow_cold
    * - DR-9
      - The switch gate level was missing from the headroom stack: an MSB switch at
