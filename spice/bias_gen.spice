@@ -5,7 +5,8 @@
 *   vbcp   PMOS cascode gate, VDD-referred (VDD - ~0.67 V), decoupled to VDD
 *   vddf   output-side switch gate level: VDD through an RC low-pass (DR-9), VSS in PD
 *   ib_ota 5 uA sourced into the OTA's bias diode
-* Every node goes to a rail in power-down (en low).
+* Every gate node goes to a rail in power-down (en low); vfh, between the vddf header and
+* its resistor, is left to leakage.
 .subckt bias_gen iref vbc vdump vbcp vddf ib_ota en enb vdd vss
 * NMOS legs from the reference diode (8 fingers of 0.64 um x 10 um there, 2 uA): the same
 * finger here, 8 fingers = 2 uA each; each cut at its drain in PD (DR-4)

@@ -11,8 +11,9 @@
 * dump-side header: the dump drains reach VDD through a PMOS that power-down opens (enb =
 * not EN_BIAS). With the dump drains on VDD itself, 102 um of off dump switches at
 * L = 0.13 um fed the unit drains and the off long units leaked it to VSS: 206 nA of the
-* 1 uA power-down row at fast_hot; with the header in series 63 nA. 20 um at L = 0.13 um:
-* about 20 mV at the 200 uA of code 0 (the dump drains need only VX + Vdsat, ~0.45 V).
+* 1 uA power-down row at fast_hot; with the header in series 63 nA (an operating point of
+* the blocks on separate supplies). 20 um at L = 0.13 um: about 20 mV, a hand estimate not
+* simulated apart, at the 200 uA of code 0 (the dump drains need only VX + Vdsat, ~0.45 V).
 XMH vdh enb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4
 XMO0 sum go0 d0 vss sg13_lv_nmos w=0.2u l=0.13u ng=1
 XMD0 vdh gd0 d0 vss sg13_lv_nmos w=0.4u l=0.13u ng=1

@@ -51,9 +51,9 @@ schematic unless a line says otherwise.
 - Tried: itl1, gminsteps=0 (ngspice then falls back to a transient operating point,
   which the bench refuses), node sets on 97 nodes, .ic (the DC operating point ignores
   it outside a transient), rshunt, a Thevenin form of IREF. None held.
-- Fix: the loop is also measured in a transient (benches/looptran.sp) where each code is
-  loaded by a strobe edge, so no operating point has to hold a latch; the AC row at
-  slow_cold stays on the pending list until that bench stands in for it.
+- Fix: the loop is measured in a transient (benches/looptran.sp) where each code is
+  loaded by a strobe edge, so no operating point has to hold a latch (see below: the same
+  AC trouble then showed at every corner, and the AC deck was removed).
 
 ## Sequencer power-down current 0.487 uA at fast_hot (rtl/sequencer.sv)
 - Failed: the first synthesised sequencer drew 0.487 uA in power-down with the clock
@@ -76,16 +76,19 @@ schematic unless a line says otherwise.
   `signoff sim signoff/trasink.toml wakeup --corner typical`: t_wake_us = 2.05 us
   (mid-scale) and 2.26 us (full scale), |SUM - VX| at PARK 0.46 mV.
 
-## Transient loop measurement at slow_cold: the operating point still drifts
-- Failed: benches/looptran.sp at slow_cold (`signoff sim signoff/trasink.toml looptran --corner slow_cold`, with the bench listed) ran, and `trameas txloop`
-  refused the code-0 record: vgc drifts by 0.2 mV over the 1 us window (0.58027 V to
-  0.58046 V) while the loop's own response at the break is about 0.05 mV, so the
-  response "has not died out".
-- Cause: the circuit is still settling 2 us after the code-0 strobe edge at slow_cold;
-  the drift is larger than the response to a 10 mV pulse.
-- Fix: none yet. The check that refused it is right (a drift read as a response gives a
-  wrong phase margin); an injection-free twin run to subtract, or a later injection, is
-  the next attempt. The AC row at slow_cold stays pending.
+## Transient loop measurement: the operating point still drifted under the injections
+- Failed: benches/looptran.sp (1 us windows, injections 2 us after each code's strobe
+  edge): `trameas txloop` refused the records. At slow_cold, code 0, vgc drifted by
+  0.2 mV over a window while the response at the break is about 0.05 mV; at typical and
+  fast_hot, full scale, it drifted by 20 uV with a ~0.5 us time constant.
+- Cause: part of the code step still settling when the pulses came; the check that
+  refused it is right (a drift read as a response gives a wrong margin). A first form of
+  the check compared the tail with the peak of the pulse itself and let a truncated
+  window pass (48.7 degrees read on the 42.8 degree test loop); it now compares with the
+  largest value after the pulse.
+- Fix: the injections come 4 us after code 0's edge and 5 us after code 255's, with
+  2.5 us windows and a 0.5 ns maximum step. Both loop rows are met at all three corners
+  in the clean-clone CI run (68.8 to 70.3 degrees at code 0, 73.9 to 75.4 at full scale).
 
 ## Switch gates off their rails at some codes (linearity bench, every corner)
 - Failed: in the first whole sign-off run, 7 of 10 typical samples (and some at the other
