@@ -13,6 +13,8 @@
 #   make plots      doc/*.png from the last whole sign-off run (build/signoff/trasink)
 #   make crossings  the short benches at the crossings of the specification's ranges, once,
 #                   outside CI (benches/crossings/crossings.toml); doc/crossings.md records them
+#   make period     linearity at fast_hot and at ff, 1.08 V, 85 C, two samples, at the code
+#                   period of 2 us and of 4 us, once, outside CI; doc/period.md compares them
 #
 # Tools: python3 with numpy (matplotlib for the plots, pytest for the tests), ngspice 45,
 # iverilog 13, yosys, and the sign-off command `signoff`.
@@ -20,7 +22,7 @@
 PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all netlists gmid demo plots crossings test check clean
+.PHONY: all netlists gmid demo plots crossings period test check clean
 all: netlists seq
 
 include rtl/seq.mk
@@ -57,6 +59,12 @@ CROSSINGS = ss_1v08_85c,ff_1v08_85c,ff_1v32_m20c,slow_cold_bcs,fast_hot_wcs
 crossings: all
 	signoff sim benches/crossings/crossings.toml bias settling loop psrr wakeup pd \
 	    --corner $(CROSSINGS) --out build/crossings
+
+# signoff sim puts tc after the deck's own .param line, and the last definition holds
+period: all
+	signoff sim benches/crossings/crossings.toml linearity --corner fast_hot,ff_1v08_85c \
+	    --samples 2 --at tc=2u,4u --out build/period
+	$(PYTHON) doc/period.py build/period > build/period/table.md
 
 test:
 	PYTHONPATH=tools $(PYTHON) -m pytest -q tests

@@ -36,11 +36,11 @@ Xdac vdd 0 iref iout d0 d1 d2 d3 d4 d5 d6 d7 stb pd en_bias boost en_loop rel_cl
 .csparam tc={tc}
 .control
 * Sparse 1.3 is used, not KLU, because ngspice refactors KLU with the pivots of its first
-* factorization, and after a failed Newton step at an edge those pivots gave wrong solutions
-* until the run stopped with "timestep too small" at iref or ld. chgtol=3e-13 lets the small
-* nodes of the logic take longer steps. The sampled currents agree within 0.002 LSB with a run
-* at trtol=7, the default chgtol and a 20 ns maximum step (typical, sample 1, schematic).
-option sparse method=gear trtol=20 chgtol=3e-13
+* factorization, and after a failed Newton step at an edge those pivots gave wrong solutions.
+* The default trtol and chgtol=1e-13 keep the steps short across the latches' edges: with
+* trtol=20 a step of 0.1 ns crossed a clock inverter's edge at slow_cold, the next step failed
+* to converge, and the run stopped with "timestep too small" (3 to 4 of 30 runs).
+option sparse method=gear chgtol=1e-13
 
 * transient
 save vout#branch v(xdac.go0) v(xdac.go1) v(xdac.go2) v(xdac.go3) v(xdac.go4) v(xdac.go5) v(xdac.go6) v(xdac.go7) v(xdac.gd0) v(xdac.gd1) v(xdac.gd2) v(xdac.gd3) v(xdac.gd4) v(xdac.gd5) v(xdac.gd6) v(xdac.gd7) v(xdac.vddf) v(xdac.vdump)

@@ -141,8 +141,8 @@ the README's table with their corner and run.
    * - R3-7
      - Every linearity run must give its figure, settled, at a CPU cost CI can carry.
      - high, rows 1, 2
-     - PWL sources (an edge's breakpoint is no longer lost), the strobe and data edges of a code gathered in one burst, a 250 ns maximum step in the settled stretches, Sparse 1.3 in place of KLU (KLU kept the pivots of its first factorization after a failed Newton step) and the 256 samples read by one interpolation: about 3 CPU-minutes a run, against 8 to 12. Still open: 4 of 30 runs of the clean-clone run stop with "timestep too small" (signoff/pending), and the agreement of the sampled codes with a run of twice the code period at fast_hot and at ff, 1.08 V, 85 C was not shown for this version.
-     - linearity bench, 10 samples x 3 corners (clean-clone run: 26 of 30 measured)
+     - PWL sources (an edge's breakpoint is no longer lost), the strobe and data edges of a code gathered in one burst, a 250 ns maximum step in the settled stretches, Sparse 1.3 in place of KLU (KLU kept the pivots of its first factorization after a failed Newton step) and the 256 samples read by one interpolation: about 3 CPU-minutes a run, against 8 to 12. The last 3 or 4 runs that stopped with "timestep too small" did so because trtol=20 let steps of 0.1 ns cross the latches' clock edges; the deck now runs at the default trtol with chgtol=1e-13 (doc/failures.md). The sampled codes agree within 1e-4 LSB with runs of twice the code period at fast_hot and at ff, 1.08 V, 85 C, two samples each (doc/period.md, ``make period``).
+     - linearity bench, 10 samples x 3 corners; ``make period``
    * - R3-8
      - Benches accepted a macro that never woke: RDY at any time, codes 127/128 not judged, the step not required to be full scale.
      - medium, rows 4, 7, function

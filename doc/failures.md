@@ -294,3 +294,20 @@ says otherwise. The entries after "Second circuit" belong to the circuit of this
   3 CPU-minutes a run; the whole CI run is 168 CPU-minutes. In the clean-clone run of this
   version 4 of 30 runs still stop (slow_cold samples 1, 4, 6 at iref, typical sample 9 at
   ld), so rows 1 and 2 stay in signoff/pending.
+
+## Linearity runs: 3 or 4 of 30 still stopped at a strobe edge (benches/linearity.sp)
+- Failed: with trtol=20, 3 or 4 of the 30 linearity runs stopped with "timestep too small"
+  (slow_cold samples 1, 4, 6 and typical sample 9 at chgtol=3e-13; slow_cold samples 3, 9
+  and 10 at chgtol=1e-13), each 0.2 to 0.7 ns after a strobe edge of the source.
+- Cause: numerical. Printed at slow_cold sample 3 (`signoff sim ... linearity --corner
+  slow_cold`, then the run's deck to 37.1 us): the steps were 60 to 130 ps across the clock
+  inverters' edges, which the kit buffer delays past the source's last breakpoint, the
+  latch nodes overshot the supply by up to 85 mV, and the next step did not converge at any size.
+  The failing edge moved with every change of options (itl4, rshunt, pivrel, pivtol, gmin
+  did not help); backward Euler passed but cost twice the time, and breakpoints written
+  after each strobe edge passed the seven failing runs but cost 38 % more.
+- Fix: the default trtol with chgtol=1e-13. Every run of the ten slow_cold and ten typical
+  samples then gave its figure. A run costs about 20 % more CPU: at typical sample 9,
+  362 s against 314 s with trtol=20 at the same chgtol, and chgtol=1e-13 against 3e-13
+  added 6 % at typical sample 2. The sampled currents agree with the trtol=20 run within
+  1e-4 LSB (typical sample 9).
