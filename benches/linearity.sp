@@ -6,12 +6,13 @@ Vdd vdd 0 dc {vdd}
 
 * strobe and code bus
 * STB rises at (k + 0.5) tc to load code k and falls strobe_width later. The bus moves to code
-* k + 1 data_hold after that, so the edges of a code come in one burst and the output settles
-* in the quiet rest of the period. The sources are PWL with repeat because ngspice 45 drops the
-* breakpoints inside some periods of a long PULSE train (codes 15, 31, 34, 36 and more with
-* these times), and the integrator then stepped across the strobe edge.
-.param tc=2u strobe_width=3n data_hold=2n edge=200p
-.param bus_delay={2*edge+strobe_width+data_hold}
+* k + 1 as STB falls, the hold case that the latch bench checks, so the edges of a code come in
+* two bursts and the output settles in the quiet rest of the period. The sources are PWL with
+* repeat because ngspice 45 drops the breakpoints inside some periods of a long PULSE train
+* (codes 15, 31, 34, 36 and more with these times), and the integrator then stepped across the
+* strobe edge.
+.param tc=2u strobe_width=3n edge=200p
+.param bus_delay={edge+strobe_width}
 Vstb sstb 0 pwl(0 0 {0.5*tc} 0 {0.5*tc+edge} {vdd} {0.5*tc+edge+strobe_width} {vdd} {0.5*tc+2*edge+strobe_width} 0 {tc} 0) r=0
 Vd0 s0 0 pwl(0 0 {0.5*tc+bus_delay} 0 {0.5*tc+bus_delay+edge} {vdd} {1.5*tc+bus_delay} {vdd} {1.5*tc+bus_delay+edge} 0 {2*tc} 0) r=0
 Vd1 s1 0 pwl(0 0 {1.5*tc+bus_delay} 0 {1.5*tc+bus_delay+edge} {vdd} {3.5*tc+bus_delay} {vdd} {3.5*tc+bus_delay+edge} 0 {4*tc} 0) r=0
