@@ -141,7 +141,7 @@ the README's table with their corner and run.
    * - R3-7
      - Every linearity run must give its figure, settled, at a CPU cost CI can carry.
      - high, rows 1, 2
-     - PWL sources (an edge's breakpoint is no longer lost), the strobe and data edges of a code gathered in one burst, a 250 ns maximum step in the settled stretches, Sparse 1.3 in place of KLU (KLU kept the pivots of its first factorization after a failed Newton step) and the 256 samples read by one interpolation: about 3 CPU-minutes a run, against 8 to 12. The last 3 or 4 runs that stopped with "timestep too small" did so because trtol=20 let steps of 0.1 ns cross the latches' clock edges; the deck now runs at the default trtol with chgtol=1e-13 (doc/failures.md). The sampled codes agree within 1e-4 LSB with runs of twice the code period at fast_hot and at ff, 1.08 V, 85 C, two samples each (doc/period.md, ``make period``).
+     - PWL sources (an edge's breakpoint is no longer lost), the bus moving as STB falls (the latch bench's hold case) so that a code's edges come in two bursts, a 250 ns maximum step in the settled stretches, Sparse 1.3 in place of KLU (KLU kept the pivots of its first factorization after a failed Newton step), the default trtol with chgtol=1e-13 (trtol=20 let steps of 0.1 ns cross the latches' clock edges, and 3 or 4 of 30 runs stopped), and the 256 samples read by one interpolation: every run of the clean-clone run gives its figure. The sampled codes agree within 1e-4 LSB with runs of twice the code period at fast_hot and at ff, 1.08 V, 85 C, two samples each (doc/period.md, ``make period``). Still open: a run costs 5.8 CPU-minutes in CI (8 to 12 before), and the whole CI run 229 CPU-minutes against about 200; four attempts at cheaper runs are in doc/failures.md (signoff/pending, ci_budget).
      - linearity bench, 10 samples x 3 corners; ``make period``
    * - R3-8
      - Benches accepted a macro that never woke: RDY at any time, codes 127/128 not judged, the step not required to be full scale.

@@ -311,3 +311,25 @@ says otherwise. The entries after "Second circuit" belong to the circuit of this
   362 s against 314 s with trtol=20 at the same chgtol, and chgtol=1e-13 against 3e-13
   added 6 % at typical sample 2. The sampled currents agree with the trtol=20 run within
   1e-4 LSB (typical sample 9).
+
+## CI over its budget with every linearity run measured (benches/linearity.sp)
+- Failed: the clean-clone run of the deck above (default trtol, chgtol=1e-13) measured all 30
+  linearity runs but took 229.4 CPU-minutes and 1956 s (budget: about 200 CPU-minutes and
+  30 minutes on 8 cores). The 30 runs took 173 of them, 5.8 minutes each; the other benches
+  63 (loop 16, wakeup 15, function 10, pd 7, latch 7, supply 4).
+- Cause: a code costs about 60 time points at about 4 Newton iterations each (typical sample
+  2), nearly 45 of them in the two bursts of edges of the strobe and the eight latches.
+- Tried, each on the runs that had stopped before (typical sample 9; slow_cold samples 1, 3,
+  4, 6, 9, 10; fast_hot sample 2) and on typical sample 2 for the CPU, with the bus moving as
+  STB falls:
+  1. The bus moving as STB falls, so a code's edges come in two bursts, not three: 17 % less
+     CPU a run, every run measured, the same DNL within 1e-5 LSB. Kept.
+  2. chgtol=1e-12: 11 % less again, but 2 of 8 runs stopped at a strobe edge (slow_cold
+     samples 1 and 3, code period 1 us); newtrunc did not save slow_cold sample 3.
+  3. STB straight from its source through 200 Ohm, no kit buffer, with chgtol=1e-12: of the
+     4 runs that ended, slow_cold sample 9 stopped at the strobe that loads code 128 (the
+     other 4 runs were ended unfinished).
+  4. A code period of 1 us at chgtol=1e-13: 4 % less; trtol=10 or vntol=1e-5: 3 % less;
+     bypass: none. Breakpoints after every strobe edge: 38 % more. Backward Euler: about
+     twice the CPU. trtol=20 stopped runs (entry above).
+- Fix: none yet that keeps every run measured; the run's cost stays in signoff/pending.
