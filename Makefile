@@ -3,27 +3,33 @@
 #   make            build everything the benches need, from source:
 #                   spice/unit_array.spice (typed out by spice/gen_unit_array.py; the
 #                   build checks that the committed file is the script's output),
+#                   build/gds/unit_array.gds (layout/unit_array.py),
 #                   build/seq/sequencer.vvp (the RTL for d_cosim, Icarus) and
 #                   build/seq/sequencer_cells.spice (Yosys onto sg13g2_stdcell, on the
 #                   kit cells' transistor netlists)
 #   make gmid       rebuild the gm/ID tables and plots under gmid/
+#   make layout     build/gds/unit_array.gds (layout/unit_array.py, with the kit's nmos PCell
+#                   run in $PYTHON_EXE) and doc/unit_array_layout.png
 #   make demo       the function bench at the typical corner: the code-to-current table
-#   make test       the measurement code's tests (pytest)
-#   make check      what CI runs: build, gmid, test, then the whole sign-off
+#   make test       the measurement code's and layout checks' tests (pytest)
+#   make rules      the project's own LU.b and wide-metal spacing checks on the drawn array
+#   make check      what CI runs: build, gmid, test, rules, then the whole sign-off of
+#                   signoff/trasink.toml and signoff/unit_array.toml
 #   make plots      doc/*.png from the last whole sign-off run (build/signoff/trasink)
 #   make crossings  the short benches at the crossings of the specification's ranges, once,
 #                   outside CI (benches/crossings/crossings.toml); doc/crossings.md records them
 #   make period     linearity at fast_hot and at ff, 1.08 V, 85 C, two samples, at the code
 #                   period of 2 us and of 4 us, once, outside CI; doc/period.md compares them
 #
-# Tools: python3 with numpy (matplotlib for the plots, pytest for the tests), ngspice 45,
-# iverilog 13, yosys, and the sign-off command `signoff`.
+# Tools: python3 with numpy, gdstk and klayout (matplotlib for the plots, pytest for the
+# tests), $PYTHON_EXE with klayout (the kit's PCells), ngspice 45, iverilog 13, yosys, and
+# the sign-off command `signoff`.
 
 PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all netlists gmid demo plots crossings period test check clean
-all: netlists seq
+.PHONY: all netlists gmid layout rules demo plots crossings period test check clean
+all: netlists seq build/gds/unit_array.gds
 
 include rtl/seq.mk
 
@@ -43,6 +49,19 @@ build/pulse_train.check: benches/gen_pulse_train.py benches/pulse_train.spice
 
 gmid:
 	$(PYTHON) gmid/gmid.py
+
+layout: build/gds/unit_array.gds doc/unit_array_layout.png
+
+build/gds/unit_array.gds: layout/unit_array.py
+	$(PYTHON) layout/unit_array.py $@
+
+doc/unit_array_layout.png: layout/plot.py build/gds/unit_array.gds
+	$(PYTHON) layout/plot.py build/gds/unit_array.gds $@
+
+# the project's own LU.b and wide-metal spacing checks on the drawn array
+rules: build/gds/unit_array.gds
+	$(PYTHON) layout/rules/lub.py $<
+	$(PYTHON) layout/rules/spacing.py $<
 
 # the function bench at the typical corner; prints the code-to-current table
 demo: all
@@ -69,8 +88,9 @@ period: all
 test:
 	PYTHONPATH=tools $(PYTHON) -m pytest -q tests
 
-check: all gmid test
+check: all gmid test rules
 	signoff run signoff/trasink.toml
+	signoff run signoff/unit_array.toml
 
 clean: seq_clean
 	rm -rf build

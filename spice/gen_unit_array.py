@@ -7,7 +7,8 @@ UNIT_REASON = "gm/id ~10 at 0.784 ua, l the model's longest, w.l 15 um2: sigma(i
 BITS = 8
 GATE_DIODE_UNITS = 20
 SHIFT_UNITS = 4
-DUMMIES = 16
+# the ring of layout/unit_array.py (two rows of 37 and two columns of 8) and the slot opposite bit 0
+DUMMIES = 91
 
 
 def unit(name, drain, gate, source, reason=""):

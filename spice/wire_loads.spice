@@ -2,8 +2,8 @@
 
 * estimated wiring
 * These ideal capacitors stand for wires until the blocks are drawn. Each is its length at
-* about 0.1 fF/um (Metal2 or Metal3 over substrate) plus vias.
-Cvg vg vss 1p         $ gate line over the 16 x 19 unit array, ~10 mm of strap
+* about 0.1 fF/um (Metal2 or Metal3 over substrate) plus vias. The gate line and the drain
+* buses inside the unit array come with its extraction.
 Cvx vx vss 50f        $ gate-line diode drain to the ota input, ~400 um
 Csum sum vss 150f     $ eight switch drains to moc's source and the ota input, ~1.2 mm
 Cvgc vgc vss 30f      $ ota output to moc's gate, ~250 um

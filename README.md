@@ -16,7 +16,8 @@ vdsat does (0.28 V cold, 0.34 V hot), which keeps every unit 0.1 V above vdsat a
 corner. The gate-line diode is closed through an 80 kOhm level shift, so its cascode sits
 0.25 V above the gate line and stays saturated where VX lies above VG (fast, hot).
 
-Every block is transistors on the kit's devices (schematic; nothing is drawn yet).
+Every block is transistors on the kit's devices. The unit array is drawn (see Layout), and its
+extraction stands in for its schematic in every bench that holds it.
 Requirements: ../shared/specification.md; the plan: ../shared/architecture.md; the revised
 blocks are described below and reviewed in doc/design_review.rst (R3-11 to R3-14).
 
@@ -54,7 +55,7 @@ blocks are described below and reviewed in doc/design_review.rst (R3-11 to R3-14
 |---|---|
 | ref_mirror | IREF into a cascoded NMOS diode (the cascode shorted in power-down and during BOOST), a x9.375 cascoded leg into a 1:1 PMOS stage (gate decoupled to VDD), MC and the 80 kOhm level shift into the gate line; the 4 level-shift units carry 3.1 uA; a diode-connected NMOS across the shift charges VG at wake-up; BOOST puts 2 x the stage's current into VG for four counts |
 | bias_gen | cascoded PMOS legs from one master; vx_set (VT-cancelling pair); vbc (MC's density on vx_set, filtered at 0.2 MHz, the filter shorted while PARK is high); vbcp; the dump replica (one MSB finger at the dump switches' VDS); vddf (VDD through 80 kOhm into 10 pF, shorted while PARK is high); every node to a rail in power-down |
-| unit_array | 255 units (W = 1.5 um, L = 10 um, 0.784 uA, gm/ID ~10), 20 reference units at VX, 4 level-shift units on VG, 16 dummies; one kit instance each |
+| unit_array | 255 units (W = 1.5 um, L = 10 um, 0.784 uA, gm/ID ~10), 20 reference units at VX, 4 level-shift units on VG, 91 dummies (the drawn array's ring); one kit instance each |
 | switches | per bit an output-side triode switch (gate at vddf) and a dump-side follower (gate at vdump), width by weight; the dump drains reach VDD through a header opened in power-down |
 | latch_driver | master-slave latch on STB and the two switch-gate drivers; PARK forces the dump side, PD both gates to VSS |
 | ota | PMOS-input folded cascode (gm ~150 uS, output floor ~0.28 V, slew ~6 V/us on VGC); a second instance at 2/5 of the current drives vdump from the replica |
@@ -157,12 +158,73 @@ One d_cosim instance can run in one ngspice run. Icarus takes pd = 1 from ngspic
 as an edge, so the flops start in reset. A plain Icarus bench must set pd in an initial
 block, because an initial value in its declaration makes no edge and leaves the flops unknown.
 
+## Layout
+
+The unit array is drawn by layout/unit_array.py, a gdstk script, into
+build/gds/unit_array.gds (built by `make`, never committed). Each device is the kit's nmos
+PCell (KLayout's SG13_dev library, W = 1.5 um, L = 10 um, one call through $PYTHON_EXE),
+turned so that its channel runs along y, with its gate contact on a poly tab at its left.
+
+| figure | value |
+|---|---|
+| size | 84.50 x 113.12 um (unit_array.area_um2 = 9558.6 um2, from LVS) |
+| slots | 37 columns x 10 rows at a 2.25 um column pitch |
+| active slots | 8 rows x 35 columns: 255 bit units, 20 gate-line diode units, 4 level-shift units, 1 dummy |
+| dummies | 91: a ring of two rows of 37 and two columns of 8, and the slot opposite bit 0 |
+| substrate ties | 5 rows across the whole width, at most three unit rows apart |
+| wiring | gate line on Metal1 in every row; one Metal3 track a drain net in every row; ports on Metal4 buses over the middle columns |
+
+Bit 0 sits at the centre, with the gate-line diode in two rows of ten around it and the
+level-shift units at their ends. Every other bit is placed in point-symmetric pairs, so its
+centroid is the array's, and the pairs are chosen by annealing so that the bits' second
+moments agree. The script prints each group's residuals against the whole active array:
+
+| group | units | x (um) | y (um) | x2 (um2) | y2 (um2) | xy (um2) |
+|---|---|---|---|---|---|---|
+| b0 | 1 | 0.000 | -5.690 | -518.23 | -636.22 | 0.00 |
+| b1 | 2 | 0.000 | 0.020 | -108.16 | -383.31 | 342.02 |
+| b2 | 4 | 0.000 | 0.020 | 61.43 | 127.45 | -7.50 |
+| b3 | 8 | 0.000 | 0.020 | 47.51 | 60.90 | -4.43 |
+| b4 | 16 | 0.000 | 0.020 | 42.45 | 58.53 | -4.29 |
+| b5 | 32 | 0.000 | 0.020 | 43.40 | 61.74 | -1.97 |
+| b6 | 64 | 0.000 | 0.020 | 44.03 | 68.62 | -2.81 |
+| b7 | 128 | 0.000 | 0.020 | 45.45 | 65.35 | -2.40 |
+| ref | 20 | 0.000 | 0.020 | -462.54 | -635.98 | 0.00 |
+| shift | 4 | 0.000 | 0.020 | -335.98 | -635.98 | 0.00 |
+
+The central groups hold the slots of least second moment, so bits 2 to 7 share an excess
+against the whole array and are matched to one another instead (doc/failures.md).
+
+![The drawn unit array, each unit coloured by its group](doc/unit_array_layout.png)
+
+signoff/unit_array.toml signs the array off alone: zero errors in the kit's KLayout DRC deck,
+an LVS match (370 devices, 11 ports), extraction with wire resistance, and the own row
+bit_weight (the largest error of a bit's weight, drains at 0.3 V, 10 mismatch samples at each
+corner; at most 0.35 LSB). signoff/trasink.toml simulates the array's extraction with
+capacitance only (1090 fF of wiring), in place of the schematic and the gate line's estimated
+1 pF, in every bench that holds the array. The wires' resistance moved the largest bit-weight
+error by at most 0.016 LSB (typical, two samples, DC); it adds 4,758 resistors to the
+array's netlist and was not tried in the macro's transient benches.
+
+The project checks two of the kit's rules with its own scripts, run by `make rules` on the
+built GDS: layout/rules/lub.py (LU.b: every point of an N+ area outside an NWell within 20 um
+of a substrate tie) and layout/rules/spacing.py (the space beside wide Metal1 to Metal5 and
+TopMetal2 lines). Each prints a line per violation and exits 1 on one, 2 when it cannot run.
+tests/test_rules.py builds their planted cases (tests/cases/rules/) into GDS files. The kit's
+own deck passes five of those planted cases that the scripts catch: two facing wide lines, a
+slot in one wide shape, a jogged neighbour, and an N+ area whose far end or corner is beyond
+20 um while another part is near a tie. The layout fault of signoff/unit_array.toml
+(tests/cases/fault_tie_row.patch) drops the middle tie row; lub.py then reports 148 parts of
+N+ areas beyond reach.
+
 ## Files
 
 | file | what |
 |---|---|
 | spice/ref_mirror.spice, bias_gen.spice, switches.spice, latch_driver.spice, ota.spice, out_stage.spice, ctrl_buf.spice, wire_loads.spice | the blocks, hand-written subcircuits, each size's reason beside the device |
 | spice/unit_array.spice | generated by spice/gen_unit_array.py (one kit instance a unit) |
+| layout/unit_array.py, layout/plot.py | the drawn unit array (gdstk, the kit's nmos PCell) into build/gds/unit_array.gds, and its plot doc/unit_array_layout.png |
+| layout/rules/ | the project's own checks of LU.b and of the wide-metal spacing on a GDS (klayout.db), with tests/test_rules.py and their planted cases in tests/cases/rules/ |
 | spice/trasink_core.spice | hand-written top of the analog blocks |
 | spice/sequencer_cosim.spice | the sequencer's RTL in the benches (ngspice d_cosim, Icarus), outputs through kit cells |
 | rtl/sequencer.sv, rtl/seq.mk, scripts/seq/ | the wake-up sequencer, its Icarus build and its Yosys synthesis onto sg13g2_stdcell, written as SPICE on the kit cells' transistor netlists |
@@ -170,10 +232,10 @@ block, because an initial value in its declaration makes no edge and leaves the 
 | benches/pulse_train.spice | generated by benches/gen_pulse_train.py: a PWL pulse train with every edge written out, for the benches' clocks and strobes |
 | benches/crossings/crossings.toml | the crossing corners, run by `make crossings` outside CI |
 | tools/trameas/ | the measurement code that the benches' post scripts run, with tests under tests/ |
-| tests/cases/fault_psrr_vpg.patch | the planted circuit fault of signoff/trasink.toml |
+| tests/cases/fault_psrr_vpg.patch, fault_tie_row.patch | the planted circuit fault of signoff/trasink.toml and layout fault of signoff/unit_array.toml |
 | gmid/ | gm/ID, fT and gm/gds tables of sg13_lv_nmos and sg13_lv_pmos (generated by gmid/gmid.py) |
-| signoff/ | the sign-off configuration, the locked limits, the pending list |
-| doc/design_review.rst, doc/failures.md, doc/crossings.md | the review table, the design failures met, the crossing runs (written by doc/crossings.py) |
+| signoff/ | the sign-off configurations (trasink.toml for the macro, unit_array.toml for the drawn array alone, with benches/unit_array_dc.sp), the locked limits, the pending list |
+| doc/design_review.rst, doc/failures.md, doc/crossings.md, doc/period.md | the review table, the design failures met, the crossing runs (written by doc/crossings.py), the linearity runs at two code periods (doc/period.py) |
 
 ## Results
 
@@ -237,10 +299,10 @@ The two plots are written by `make plots` (doc/plots.py) from the same run.
 ## Set-up and use
 
 The project needs, on PATH: ngspice 45 (with OSDI and d_cosim), Icarus Verilog 13, Yosys,
-python3, the IHP SG13G2 kit under $PDK_ROOT, and the sign-off command `signoff`. These come
-with the machine: `.ci/run` checks that they are there and fails if one is missing. It
-installs make, git and awk from Debian where they are missing, and numpy, matplotlib and
-pytest from PyPI. `signoff run` ends in one of SIGNOFF PASS, OPEN, PARTIAL, FAIL or ERROR;
+python3, the IHP SG13G2 kit under $PDK_ROOT, $PYTHON_EXE with KLayout's Python module (for
+the kit's PCells), and the sign-off command `signoff`. These come with the machine: `.ci/run`
+checks that they are there and fails if one is missing. It installs make, git and awk from
+Debian where they are missing, and numpy, matplotlib, pytest, gdstk and klayout from PyPI. `signoff run` ends in one of SIGNOFF PASS, OPEN, PARTIAL, FAIL or ERROR;
 only SIGNOFF PASS is signed off. What is not met yet is listed, with its figure, in
 signoff/pending, which CI prints.
 
@@ -248,11 +310,15 @@ On a fresh machine these two commands do all the set-up and run the work:
 
     make demo     # builds, then runs the function bench at the typical corner and prints
                   # the code-to-current table
-    make check    # what CI runs: build from source, gm/ID tables, pytest, and
-                  # signoff run signoff/trasink.toml, whole
+    make check    # what CI runs: build from source (the array's GDS too), gm/ID tables,
+                  # pytest, the own layout checks, and signoff run on signoff/trasink.toml
+                  # and signoff/unit_array.toml, whole
 
 `make crossings` runs the short benches at the crossings (outside CI, about 40 CPU-minutes);
 `python3 doc/crossings.py > table` writes the tables of doc/crossings.md from its folder.
+`make period` runs linearity at fast_hot and at ff, 1.08 V, 85 C at two code periods (outside
+CI, about 40 CPU-minutes) and writes the table of doc/period.md into build/period/table.md.
+`make layout` draws the array and its plot.
 
 ## Run times
 

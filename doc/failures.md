@@ -312,6 +312,18 @@ says otherwise. The entries after "Second circuit" belong to the circuit of this
   added 6 % at typical sample 2. The sampled currents agree with the trtol=20 run within
   1e-4 LSB (typical sample 9).
 
+## Bit groups could not match the whole array's second moments (layout/unit_array.py)
+- Failed: with bit 0, the 20 gate-line diode units and the 4 level-shift units at the centre of
+  the drawn array, no placement gave the bits of 4 units and more the second moments of the
+  whole active array: each kept about +44 um2 in x2 and +62 um2 in y2 (printed by the script).
+- Cause: the central groups hold the slots of least second moment, so the rest of the array,
+  from which every other bit is drawn, has more than the whole.
+- Fix: the bits are matched to the pool of their own slots in point-symmetric pairs, so they
+  agree with one another: bits 3 to 7 within 5 um2 in x2 and 10 um2 in y2, bit 2 (4 units)
+  at +61 and +127 um2, and every bit but bit 0 on the array's centroid within 0.02 um. A
+  quadratic gradient then moves the bits by nearly the same fraction, which mostly changes
+  full scale.
+
 ## CI over its budget with every linearity run measured (benches/linearity.sp)
 - Failed: the clean-clone run of the deck above (default trtol, chgtol=1e-13) measured all 30
   linearity runs but took 229.4 CPU-minutes and 1956 s (budget: about 200 CPU-minutes and
