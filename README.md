@@ -239,33 +239,52 @@ N+ areas beyond reach.
 
 ## Results
 
-All figures are from the schematic (every block as transistors on the kit's devices, with
-estimated wire loads; nothing is drawn yet), made by the clean-clone run of `.ci/run`
-(`signoff run signoff/trasink.toml`, whole) on commit 6604579 of this version, unless a line
-says otherwise. Worst over the mismatch samples where a row has them. The margin is the
-distance of the worst corner from the limit, as a share of the limit; the design target is
-30 %.
+The figures below were made by the clean-clone run of `.ci/run` on commit 5ea4dc4 (`signoff
+run signoff/trasink.toml`, whole). In every row but latch_hold the unit array is its drawn
+layout's extraction (capacitance only, 1090 fF of wiring); every other block is its
+schematic, with estimated wire loads. latch_hold's bench holds the latches alone (schematic).
+Each row is the worst over the mismatch samples where it has them. The margin is the distance
+of the worst corner from the limit, as a share of the limit; the design target is 30 %.
 
 | row | limit | typical | slow_cold | fast_hot | margin |
 |---|---|---|---|---|---|
-| dnl (10 samples) | <= 0.7 LSB | 0.300 (9 of 10 runs) | 0.352 (7 of 10) | 0.253 (10 of 10) | 50 % |
-| inl (10 samples) | <= 1.0 LSB | 0.231 (9 of 10) | 0.244 (7 of 10) | 0.324 (10 of 10) | 68 % |
-| psrr_1mhz | <= 0.25 LSB | 0.184 | 0.227 | 0.155 | 9 % |
-| psrr_10mhz (stretch) | <= 0.25 LSB | 0.258 (missed) | 0.296 (missed) | 0.232 | - |
-| settling | <= 300 ns | 46.0 | 26.7 | 46.6 | 84 % |
-| wakeup | <= 3 us | 1.73 | 1.71 | 2.03 | 32 % |
+| dnl (10 samples) | <= 0.7 LSB | 0.195 | 0.215 | 0.164 | 69 % |
+| inl (10 samples) | <= 1.0 LSB | 0.229 | 0.232 | 0.288 | 71 % |
+| psrr_1mhz | <= 0.25 LSB | 0.187 | 0.231 | 0.157 | 7 % |
+| psrr_10mhz (stretch) | <= 0.25 LSB | 0.275 (missed) | 0.317 (missed) | 0.247 | - |
+| settling | <= 300 ns | 49.6 | 51.1 | 48.7 | 83 % |
+| wakeup | <= 3 us | 1.73 | 1.72 | 2.03 | 32 % |
 | pd_current | <= 1 uA | 0.129 | 0.089 | 0.973 | 3 % |
 | supply_current | <= 400 uA | 303.7 | - | - | 24 % |
 | function_typical | <= 5 LSB | 0.80 | - | - | 84 % |
 | function | <= 10 LSB | 0.80 | 2.07 | 3.96 | 60 % |
 | pm_code0 | >= 45 deg | 70.9 | 72.0 | 69.7 | 55 % |
-| pm_full_scale | >= 45 deg | 73.7 | 74.7 | 72.9 | 62 % |
+| pm_full_scale | >= 45 deg | 73.2 | 74.2 | 72.3 | 61 % |
 | pd_current_iref (own) | <= 1 uA | 0.129 | 0.089 | 0.974 | 3 % |
-| latch_hold (own, 3 samples) | 0 wrong of 257 | 0 | 0 | 0 | - |
+| latch_hold (own, 3 samples) | 0 wrong of 257 | 0 | 0 (1) | 0 (1) | - |
+
+(1) The row holds at typical in CI; at slow_cold and fast_hot the same 3 samples ran once
+outside it (`signoff sim signoff/trasink.toml latch --corner slow_cold,fast_hot --samples 3`,
+on 5ea4dc4).
+
+The run before it, on commit c1edbd6 with the array's schematic (16 dummies and 1 pF of
+estimated gate-line wiring), measured all 30 linearity runs as well. Against it the drawn
+array moved settling (46.0, 26.7 and 46.6 ns at typical, slow_cold and fast_hot),
+pm_full_scale (down 0.4 to 0.6 degrees), psrr_1mhz (up 0.002 to 0.004 LSB) and psrr_10mhz
+(0.258, 0.296 and 0.232 LSB); wakeup, pd_current, supply_current, function and pm_code0
+moved by less than 1 %. Its DNL and INL were 0.352 and 0.324 LSB at worst. The 75 added
+dummies take mismatch draws, so the devices after them in the netlist drew other values,
+and the two runs' linearity samples are different draws.
+
+signoff/unit_array.toml, in the same run, ended SIGNOFF PASS: DRC clean, LVS matched,
+bit_weight 0.138 LSB worst (at most 0.35, 10 samples at each corner, with wire resistance),
+area 9558.6 um2, and the layout fault caught.
 
 The planted fault psrr_vpg_to_vss (the 2 pF on the 1:1 PMOS stage's gate returned to VSS)
-fails psrr_1mhz, as it must. The bias bench (`signoff sim signoff/trasink.toml bias
---corner typical,slow_cold,fast_hot`, schematic, run on the same circuit) gives:
+fails psrr_1mhz, as it must. The bias bench reads the operating points of named unit
+devices, which the extraction renumbers, so it runs on the schematic (`signoff sim
+signoff/trasink.toml bias --corner typical,slow_cold,fast_hot --schematic`). Its last run,
+on this circuit while the array's netlist still had 16 dummies, gave:
 
 | figure | typical | slow_cold | fast_hot | target |
 |---|---|---|---|---|
@@ -282,19 +301,17 @@ doc/crossings.md holds the same benches at the five crossings (`make crossings`)
 is met there, the output cascode has -5 mV at ss, 1.08 V, 85 C, and the 10 MHz stretch row
 is missed at three of them.
 
-Not met yet (signoff/pending, printed by CI): 4 of the 30 linearity runs give no figure
-(slow_cold samples 1, 4 and 6 stop in ngspice with "timestep too small" at the reference
-node, typical sample 9 at the load node), so rows 1 and 2 stay open although every measured
-run meets them; the 10 MHz stretch row; the design targets listed there; and every part not
+Not met yet (signoff/pending, printed by CI): CI's cost (the linearity runs that give every
+figure take 181 CPU-minutes, and the whole run is over its budget; doc/failures.md records
+four attempts); the 10 MHz stretch row; the design targets listed there; and every part not
 built yet (the real-number model and model_agreement, the sequencer's self-checking bench,
-reset test and flow rows, the drawn array and its area, the own LU.b and spacing scripts, the
-datasheet, three of the four planted faults). doc/failures.md keeps each design failure met
-so far, doc/design_review.rst the review table.
+reset test and flow rows, the datasheet, two of the four planted faults). doc/failures.md
+keeps each design failure met so far, doc/design_review.rst the review table.
 
 ![DNL and INL, typical, the measured mismatch samples](doc/linearity_typical.png)
 ![Function bench, typical](doc/function_typical.png)
 
-The two plots are written by `make plots` (doc/plots.py) from the same run.
+The two plots are written by `make plots` (doc/plots.py) from the run on commit 5ea4dc4.
 
 ## Set-up and use
 
@@ -322,11 +339,14 @@ CI, about 40 CPU-minutes) and writes the table of doc/period.md into build/perio
 
 ## Run times
 
-- One linearity run (one mismatch sample, 256 codes in one 128 us transient): about 3 CPU-
-  minutes in the clean-clone run (30 runs, eight at a time beside the other benches).
-- One whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores: packages, build,
-  gm/ID tables, 134 tests, `signoff run` whole with the psrr fault): 1539 s (25.6 minutes)
-  wall time, 168.3 CPU-minutes (user plus system of every process it started), as `.ci/run`
-  prints at its end. On a 2-core machine that is about 85 minutes. A second clean-clone run,
-  on the commit after it (docs only), with two other simulations running beside it on the
-  same machine, took 1992 s and 183.0 CPU-minutes and ended the same way.
+- One linearity run (one mismatch sample, 256 codes in one 513 us transient): about 6 CPU-
+  minutes in the clean-clone run (30 runs, eight at a time beside the other benches); the 30
+  runs took 181 CPU-minutes.
+- One whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores: packages, build
+  with the array's GDS, gm/ID tables, 187 tests, the own layout checks, `signoff run` whole on
+  signoff/trasink.toml with the psrr fault and on signoff/unit_array.toml with the layout
+  fault): 2109 s (35 minutes) wall time, 242.7 CPU-minutes (user plus system of every process
+  it started), as `.ci/run` prints at its end, on commit 5ea4dc4. That is over the budget of
+  about 30 minutes and 200 CPU-minutes (signoff/pending, ci_budget); on a 2-core machine it
+  would take about two hours. The run on commit c1edbd6 (schematic array) took 1956 s and
+  229.4 CPU-minutes.

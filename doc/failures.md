@@ -345,3 +345,13 @@ says otherwise. The entries after "Second circuit" belong to the circuit of this
      bypass: none. Breakpoints after every strobe edge: 38 % more. Backward Euler: about
      twice the CPU. trtol=20 stopped runs (entry above).
 - Fix: none yet that keeps every run measured; the run's cost stays in signoff/pending.
+
+## Rows moved by the drawn array's extraction (clean-clone runs of c1edbd6 and 5ea4dc4)
+- Moved: settling at slow_cold from 26.7 to 51.1 ns (49.6 and 48.7 ns at typical and
+  fast_hot, from 46.0 and 46.6); psrr_1mhz up 0.002 to 0.004 LSB (0.231 at slow_cold);
+  psrr_10mhz up 0.015 to 0.021 LSB; pm_full_scale down 0.4 to 0.6 degrees. Every row is
+  still met; the 10 MHz stretch row and the psrr design target stay in signoff/pending.
+- Cause: not analysed in full. The extraction puts each drain bus's capacitance on its
+  switches' sources, where the schematic had none, and gives the gate line its extracted
+  capacitance in place of the estimated 1 pF.
+- Fix: none; settling keeps 83 % of its margin.
