@@ -348,5 +348,6 @@ CI, about 40 CPU-minutes) and writes the table of doc/period.md into build/perio
   fault): 2109 s (35 minutes) wall time, 242.7 CPU-minutes (user plus system of every process
   it started), as `.ci/run` prints at its end, on commit 5ea4dc4. That is over the budget of
   about 30 minutes and 200 CPU-minutes (signoff/pending, ci_budget); on a 2-core machine it
-  would take about two hours. The run on commit c1edbd6 (schematic array) took 1956 s and
-  229.4 CPU-minutes.
+  would take about two hours. A second clean-clone run, on the docs commit 15bf28b after it,
+  ended the same way in 2324 s and 271.0 CPU-minutes, with nothing else running; the run on
+  commit c1edbd6 (schematic array) took 1956 s and 229.4 CPU-minutes.
