@@ -1,9 +1,9 @@
-* unit_array_dc: bit weights of the unit array, every drain at vx, the gate line set by the level-shift units
+* unit_array_dc: bit weights of the unit array, every drain at 0.3 V (vx at typical), the gate line set by the level-shift units
 * reference into the level-shift diodes, with its source impedance
 Iref 0 vg dc 3.14u   $ the four level-shift units at 0.784 ua each
 Rref vg 0 50meg
 
-* drains at vx, each through its own ammeter
+* drains at 0.3 V, each through its own ammeter
 Vd0 d0 0 dc 0.3
 Vd1 d1 0 dc 0.3
 Vd2 d2 0 dc 0.3

@@ -211,7 +211,8 @@ built GDS: layout/rules/lub.py (LU.b: every point of an N+ area outside an NWell
 of a substrate tie) and layout/rules/spacing.py (the space beside wide Metal1 to Metal5 and
 TopMetal2 lines). Each prints a line per violation and exits 1 on one, 2 when it cannot run.
 tests/test_rules.py builds their planted cases (tests/cases/rules/) into GDS files. The kit's
-own deck passes five of those planted cases that the scripts catch: two facing wide lines, a
+own deck (run_drc.py on each planted GDS, flat and deep mode, once outside CI) passes five
+kinds of planted case that the scripts catch: two facing wide lines, a
 slot in one wide shape, a jogged neighbour, and an N+ area whose far end or corner is beyond
 20 um while another part is near a tie. The layout fault of signoff/unit_array.toml
 (tests/cases/fault_tie_row.patch) drops the middle tie row; lub.py then reports 148 parts of
