@@ -20,6 +20,10 @@
 #                   outside CI (benches/crossings/crossings.toml); doc/crossings.md records them
 #   make period     linearity at fast_hot and at ff, 1.08 V, 85 C, two samples, at the code
 #                   period of 2 us and of 4 us, once, outside CI; doc/period.md compares them
+#   make model_yield
+#                   the real-number model's DNL and INL over 1,000 mismatch samples at each
+#                   corner, bit currents from each sample's block deck, outside CI; writes
+#                   doc/model_yield.md (MODEL_YIELD_JOBS parallel runs, 6 unless given)
 #
 # Tools: python3 with numpy, gdstk and klayout (matplotlib for the plots, pytest for the
 # tests), $PYTHON_EXE with klayout (the kit's PCells), ngspice 45, iverilog 13, yosys, and
@@ -28,7 +32,7 @@
 PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all netlists gmid layout rules demo plots crossings period test check clean
+.PHONY: all netlists gmid layout rules demo plots crossings period model_yield test check clean
 all: netlists seq build/gds/unit_array.gds
 
 include rtl/seq.mk
@@ -84,6 +88,25 @@ period: all
 	signoff sim benches/crossings/crossings.toml linearity --corner fast_hot,ff_1v08_85c \
 	    --samples 2 --at tc=2u,4u --out build/period
 	$(PYTHON) doc/period.py build/period > build/period/table.md
+
+MODEL_YIELD_JOBS ?= 6
+MODEL_YIELD_SAMPLES ?= 1000
+MODEL_YIELD_CORNERS = typical,slow_cold,fast_hot
+MODEL_YIELD_DIR = build/model_yield
+
+# A failed run is a failed sample in the record, so the runs' exit codes do not stop make.
+model_yield: all
+	mkdir -p $(MODEL_YIELD_DIR)
+	-signoff sim signoff/trasink.toml model --corner $(MODEL_YIELD_CORNERS) --samples 0 \
+	    -j $(MODEL_YIELD_JOBS) --out $(MODEL_YIELD_DIR)/nominal
+	iverilog -g2012 -o $(MODEL_YIELD_DIR)/model_transfer.vvp model/trasink_model.sv \
+	    model/load_table.sv model/tb_transfer.sv
+	-MODEL_YIELD_DIR=$(MODEL_YIELD_DIR) signoff sim benches/model_yield/model_yield.toml \
+	    model_sample --corner $(MODEL_YIELD_CORNERS) --samples $(MODEL_YIELD_SAMPLES) \
+	    -j $(MODEL_YIELD_JOBS) --out $(MODEL_YIELD_DIR)/samples
+	$(PYTHON) benches/model_yield/model_yield.py report $(MODEL_YIELD_DIR) \
+	    $(MODEL_YIELD_SAMPLES) > $(MODEL_YIELD_DIR)/model_yield.md
+	cp $(MODEL_YIELD_DIR)/model_yield.md doc/model_yield.md
 
 test:
 	PYTHONPATH=tools $(PYTHON) -m pytest -q tests

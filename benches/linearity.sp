@@ -1,5 +1,8 @@
 * linearity: static DNL and INL of trasink over all 256 codes, each loaded through the latches (DR-1)
 .include spice/trasink_core.spice
+* The macro comes ahead of every kit device of the bench, so that the model bench's block
+* deck, which repeats its first blocks in this order, draws the same mismatch.
+Xdac vdd 0 iref iout d0 d1 d2 d3 d4 d5 d6 d7 stb pd en_bias boost en_loop rel_clamp park vgc vgc trasink_core
 .include benches/env_load.spice
 .include benches/env_awake.spice
 Vdd vdd 0 dc {vdd}
@@ -31,8 +34,6 @@ XBD5 d5 s5 vdrv 0 sg13g2_buf_1
 XBD6 d6 s6 vdrv 0 sg13g2_buf_1
 XBD7 d7 s7 vdrv 0 sg13g2_buf_1
 XBST stb sstb vdrv 0 sg13g2_buf_1
-
-Xdac vdd 0 iref iout d0 d1 d2 d3 d4 d5 d6 d7 stb pd en_bias boost en_loop rel_clamp park vgc vgc trasink_core
 
 .csparam tc={tc}
 .control

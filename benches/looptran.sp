@@ -29,6 +29,22 @@ Vinj vgc_ota px dc 0 pwl(0 0 {tv0} 0 {tv0+tr} {va} {tv0+2*tr} 0 {tv1} 0 {tv1+tr}
 Iinj 0 px dc 0 pwl(0 0 {tv0+tgap} 0 {tv0+tgap+tr} {ia} {tv0+tgap+2*tr} 0 {tv1+tgap} 0 {tv1+tgap+tr} {ia} {tv1+tgap+2*tr} 0)
 Vfb px vgc dc 0                                          $ ammeter of the forward current
 
+* step in the records
+* Four bench-only capacitors hold the step near 0.5 ns inside the two records, from 20 ns
+* before each first injection, and leave it free up to 20 ns in the waits. Each carries 1 V
+* with a 0.1 V ripple at 200 MHz, in four phases, so gear's truncation limit at reltol 1e-4
+* is nearly the same at every instant. PWL corners every 0.5 ns are avoided because each
+* breakpoint restarts the integrator at first order with a tenth of the step.
+Vfe fenv 0 pwl(0 0 {tv0-30n} 0 {tv0-20n} 1 {tv0+2*tgap+10n} 1 {tv0+2*tgap+20n} 0 {tv1-30n} 0 {tv1-20n} 1)
+Bf0 f0 0 v = 1 + 0.1*v(fenv)*sin(2*pi*200e6*time)
+Bf1 f1 0 v = 1 + 0.1*v(fenv)*sin(2*pi*200e6*time + pi/4)
+Bf2 f2 0 v = 1 + 0.1*v(fenv)*sin(2*pi*200e6*time + pi/2)
+Bf3 f3 0 v = 1 + 0.1*v(fenv)*sin(2*pi*200e6*time + 3*pi/4)
+Cf0 f0 0 1p
+Cf1 f1 0 1p
+Cf2 f2 0 1p
+Cf3 f3 0 1p
+
 Xdac vdd 0 iref iout dd dd dd dd dd dd dd dd stb pd en_bias boost en_loop rel_clamp park vgc_ota vgc trasink_core
 
 .control
@@ -60,8 +76,7 @@ let const.code[1] = 255
 
 * transient
 save v(vgc_ota) v(px) vinj#branch vfb#branch v(vdd) v(iout) v(stb) v(xdac.vddf) v(xdac.vdump) v(xdac.go0) v(xdac.gd0) v(xdac.go1) v(xdac.gd1) v(xdac.go2) v(xdac.gd2) v(xdac.go3) v(xdac.gd3) v(xdac.go4) v(xdac.gd4) v(xdac.go5) v(xdac.gd5) v(xdac.go6) v(xdac.gd6) v(xdac.go7) v(xdac.gd7)
-* 0.5 ns maximum step, 20 points a period at 100 MHz
-tran 0.5n 19.5u 0 0.5n
+tran 0.5n 19.5u 0 20n
 
 * injection times, as tv0, tv1 and tgap above
 let tv = vector(2)

@@ -42,20 +42,21 @@ Xref vddb 0 irefb ioutb dmid dmid dmid dmid dmid dmid dmid dlo stb pd b_en_bias 
 .control
 option klu
 save vdda#branch vddb#branch voua#branch voub#branch v(a_park) v(a_en_bias) v(irefb)
-tran 1n 3u 0 5n
+tran 1n 2.25u 0 20n
 
-* supply plus iout current, 16 clock periods after the bench's nodes have started
-meas tran ia avg i(Vdda) from=1u to=3u
-meas tran ib avg i(Vddb) from=1u to=3u
-meas tran oa avg i(VouA) from=1u to=3u
-meas tran ob avg i(VouB) from=1u to=3u
+* supply plus iout current, 16 clock periods from the third
+* The start from the operating point has died out within the first period.
+meas tran ia avg i(Vdda) from=0.25u to=2.25u
+meas tran ib avg i(Vddb) from=0.25u to=2.25u
+meas tran oa avg i(VouA) from=0.25u to=2.25u
+meas tran ob avg i(VouB) from=0.25u to=2.25u
 let i_pd_ua = (-ia + oa)*1e6
 let i_pd_iref_ua = (-ib + ob)*1e6
 let iout_pd_na = oa*1e9
 
 * the sequencer must hold park high and en_bias low all through
-meas tran park_min min v(a_park) from=0.1u to=3u
-meas tran enb_max max v(a_en_bias) from=0.1u to=3u
+meas tran park_min min v(a_park) from=0.1u to=2.25u
+meas tran enb_max max v(a_en_bias) from=0.1u to=2.25u
 
 * reference pin
 * The IREF pin takes the kept-on input diode's current from the reference, not from VDD.

@@ -7,7 +7,9 @@ Vdd vdd 0 dc {vdd}
 
 * sequencer as synthesised transistors
 * 8 MHz clock, power-down released at 0.5 us
-Xsclk sclk 0 pulse_train v2={vdd} delay=62.5n width=62.3n period=125n
+* The clock's first pulse is the one that ends at the release. Before it every flop is reset
+* and the clock gate is closed, so earlier edges would only add time points.
+Xsclk sclk 0 pulse_train v2={vdd} delay=437.5n width=62.3n period=125n
 Vpd spd 0 pwl(0 {vdd} 0.5u {vdd} 0.5002u 0)
 XBCK clk sclk vdrv 0 sg13g2_buf_1
 XBPD pd spd vdrv 0 sg13g2_buf_1
@@ -36,7 +38,7 @@ Xdac vdd 0 iref iout d0 d1 d2 d3 d4 d5 d6 d7 stb pd en_bias boost en_loop rel_cl
 .control
 option klu
 save vdd#branch vout#branch v(rdy) v(stb)
-tran 1n 8u 0 5n
+tran 1n 8u 0 20n
 
 * RDY must rise before the first strobe edge at t0 = 3 us. Otherwise the measure fails,
 * and rdy_us, which rests on it, voids the run.

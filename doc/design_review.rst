@@ -47,7 +47,9 @@ the README's table with their corner and run.
        off switches and drivers leaked 0.3 uA at fast_hot without them); bench drivers
        on their own source. No fill is drawn yet.
      - pd bench (sequencer as synthesised kit-cell transistors, CLK running);
-       ``make -f rtl/seq.mk seq_pd``. The seqflow script is not built (pending).
+       ``make -f rtl/seq.mk seq_pd``; the seqflow bench (scripts/seqflow), which keeps
+       the clock gate through the kit's OpenROAD flow with fill cells that hold no decap,
+       and fails if the routed netlist has lost the gate or puts a cell ahead of it on CLK.
    * - DR-4
      - With 2 uA in IREF during power-down the kept-on diode mirrors into legs pulled
        to VDD: 2 to 30 uA.
@@ -63,7 +65,8 @@ the README's table with their corner and run.
      - The return is an uncascoded weak-inversion PMOS pair in out_stage, set below the
        keep-alive so the load always carries a small current.
      - loop bench prints vsd_return_code0_v; linearity bench covers codes 0 to 4 at
-       fast_hot
+       fast_hot; the model bench measures the pin current at code 0 against the voltage
+       on IOUT (the return's bend, about 0.2 LSB at fast_hot) and carries it in the model
    * - DR-6
      - A code step moves the dumped drains and SUM more than the settling budget
        allows.
@@ -77,8 +80,8 @@ the README's table with their corner and run.
      - risks row 3
      - Gain in the NMOS mirror (unit array); the PMOS stage of ref_mirror is 1:1,
        cascoded, its gate node decoupled to VDD by a 2 pF kit MIM.
-     - psrr bench at 1 MHz and 10 MHz. The planted fault that returns the
-       decoupling to VSS is not built yet (pending).
+     - psrr bench at 1 MHz and 10 MHz; the planted fault psrr_vpg_to_vss, which
+       returns the decoupling to VSS, fails psrr_1mhz.
    * - DR-8
      - A long low-VT output cascode cannot give an 8 MHz crossover.
      - risks rows 3, 4, function at slow_cold

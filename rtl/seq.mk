@@ -9,9 +9,14 @@
 #                side by side, typical corner, in build/seq/try (about 1 min)
 #   seq_pd       signoff sim of benches/seq_pd.sp: power-down current of the
 #                cells with the clock running, fast_hot, in build/seq/pd (1.2 min)
+#   seqflow      the kit's OpenROAD flow to a routed layout in build/seqflow,
+#                timed at the slow and the fast corner (about 1 CPU-minute)
+#   seqbench     the self-checking Icarus bench of the RTL with the macro's model,
+#                and the reset test, in build/seq/bench (a few seconds)
 #   seq_clean    removes build/seq
 #
-# Tools: iverilog/vvp 13, yosys (read_slang built in), python3, ngspice 45.
+# Tools: iverilog/vvp 13, yosys (read_slang built in), python3, ngspice 45,
+# OpenROAD and its flow scripts at $FLOW_HOME (seqflow).
 
 SEQ_MK    := $(lastword $(MAKEFILE_LIST))
 SEQ_ROOT  := $(abspath $(dir $(SEQ_MK))/..)
@@ -30,7 +35,7 @@ SEQ_SCR   := $(SEQ_ROOT)/scripts/seq
 SEQ_BUILD := $(SEQ_ROOT)/build/seq
 SEQ_PORTS := clk pd en_bias boost en_loop rel_clamp park rdy VDD VSS
 
-.PHONY: seq seq_vvp seq_cells seq_try seq_pd seq_clean
+.PHONY: seq seq_vvp seq_cells seq_try seq_pd seqflow seqbench seq_clean
 
 seq: seq_vvp seq_cells
 seq_vvp: $(SEQ_BUILD)/sequencer.vvp
@@ -69,6 +74,12 @@ seq_try: seq
 seq_pd: seq_cells
 	cd $(SEQ_ROOT) && signoff sim signoff/trasink.toml seq_pd --corner fast_hot \
 	    --out $(SEQ_BUILD)/pd
+
+seqflow:
+	cd $(SEQ_ROOT) && scripts/seqflow/run.sh build/seqflow
+
+seqbench:
+	$(SEQ_ROOT)/rtl/tb/seqbench.sh $(SEQ_BUILD)/bench
 
 seq_clean:
 	rm -rf $(SEQ_BUILD)

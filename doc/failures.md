@@ -89,7 +89,8 @@ says otherwise. The entries after "Second circuit" belong to the circuit of this
   window pass (48.7 degrees read on the 42.8 degree test loop); it now compares with the
   largest value after the pulse.
 - Fix: the injections come 4 us after code 0's edge and 5 us after code 255's, with
-  2.5 us windows and a 0.5 ns maximum step. Both loop rows are met at all three corners
+  2.5 us windows and a 0.5 ns step in the records (a 0.5 ns maximum step everywhere at
+  first; later 20 ns in the waits, entry on CI's cost). Both loop rows are met at all three corners
   in the clean-clone CI run (68.8 to 70.3 degrees at code 0, 73.9 to 75.4 at full scale).
 
 ## Switch gates off their rails at some codes (linearity bench, every corner)
@@ -344,6 +345,33 @@ says otherwise. The entries after "Second circuit" belong to the circuit of this
   4. A code period of 1 us at chgtol=1e-13: 4 % less; trtol=10 or vntol=1e-5: 3 % less;
      bypass: none. Breakpoints after every strobe edge: 38 % more. Backward Euler: about
      twice the CPU. trtol=20 stopped runs (entry above).
+  5. reltol=1e-3 and abstol=1e-10 in the deck with a 1 us maximum step: 21 % fewer Newton
+     iterations on 64 codes at typical sample 1 (currents within 4e-5 LSB), but in the 30
+     runs of `signoff sim ... linearity --samples 10` 11 stopped with "timestep too small"
+     (4 typical, 5 slow_cold, 2 fast_hot), each 0 to 0.8 ns after a strobe edge. Printed at
+     typical sample 3 (every node saved from 208.99 us): after the source's corner the steps
+     grew to 128 ps, one step carried the clock inverters from 0.04 to 1.09 V, latch nodes
+     came out at 1.27 V, and the next step failed at every size. ngspice's charge tolerance
+     is reltol times the larger of |q| and chgtol, so reltol=1e-3 allows about 0.35 V of
+     truncation error on a 2 fF node against 35 mV at 1e-4. With the default chgtol
+     (1e-14) and reltol=1e-3 the truncation check is as tight as now and the saving is 5 %.
+  6. The loop bench, which is not a linearity run: the 0.5 ns step held only inside its two
+     records (four bench-only capacitors carrying a 200 MHz ripple), 20 ns in the waits: 22,350
+     points in place of 39,200 and 45 % less CPU (204 against 396 CPU-s at typical), every
+     figure within 0.003 degree and 0.003 % at the three corners. Kept.
+  7. The wakeup, function, pd and supply benches, which are not linearity runs either: the
+     clock's kit buffer took most of the wakeup run's iterations (24,600 of 31,400 in a deck
+     with the clock, its buffer and the RTL sequencer alone). In wakeup and function the
+     clock, which reaches only the RTL sequencer, is a written-out PWL from two periods
+     before the release to four after RDY, with no buffer; a 10 or 20 ns maximum step; pd
+     averages its 16 clock periods from 0.25 us; supply's clock starts one period before the
+     release. The four benches at three corners take 1470 CPU-s against 2455, every figure
+     as before within 0.001 LSB, 0.005 us and 0.01 %. Kept.
+- Where the time goes (64 codes at typical sample 1, `rusage all`): device evaluation is 92 %
+  of the run, factoring 5 %; 3161 equations. With the bus held at code 0 the strobes alone
+  still cost 66 % of the iterations (52 time points a strobe period), so the latches'
+  clock edges, not the code changes, set the cost. The codes in Gray order (one bit a
+  step, half the bit changes) saved 3 %.
 - Fix: none yet that keeps every run measured; the run's cost stays in signoff/pending.
 
 ## Rows moved by the drawn array's extraction (clean-clone runs of c1edbd6 and 5ea4dc4)
@@ -355,3 +383,17 @@ says otherwise. The entries after "Second circuit" belong to the circuit of this
   switches' sources, where the schematic had none, and gives the gate line its extracted
   capacitance in place of the estimated 1 pF.
 - Fix: none; settling keeps 83 % of its margin.
+
+## Sequencer flow: the clock gate's supply pins left open (scripts/seqflow)
+- Failed: with dont_touch set on the clock-gate instance u_cg before floorplanning, the power
+  grid skipped the cell and its VDD and VSS pins stayed unconnected (ODB-0383).
+- Cause: the grid tool does not connect a cell that is marked dont_touch when the grid is
+  built.
+- Fix: dont_touch on u_cg and the clk net is set right after the power grid
+  (scripts/seqflow/keep_clock_gate.tcl); u_cg's supplies are connected in the final layout.
+
+## Sequencer flow: core too narrow for the power grid's straps (scripts/seqflow)
+- Failed: at 25 % utilisation the 45 um core could not hold the stock grid's TopMetal straps
+  (PDN-0185).
+- Cause: the stock grid's strap pitch is wider than so small a core.
+- Fix: 15 % utilisation, a 94 x 94 um die with a 58.6 x 56.7 um core.
