@@ -245,17 +245,20 @@ N+ areas beyond reach.
 
 ## Results
 
-The figures below were made by the clean-clone run of `.ci/run` on commit 5ea4dc4 (`signoff
-run signoff/trasink.toml`, whole). In every row but latch_hold the unit array is its drawn
-layout's extraction (capacitance only, 1090 fF of wiring); every other block is its
-schematic, with estimated wire loads. latch_hold's bench holds the latches alone (schematic).
-Each row is the worst over the mismatch samples where it has them. The margin is the distance
-of the worst corner from the limit, as a share of the limit; the design target is 30 %.
+The figures below were made by the clean-clone run of `.ci/run` on commit 6c2f69c (`signoff
+run signoff/trasink.toml`, whole), which ended SIGNOFF PASS: every row of the specification
+is met. In every transistor row but latch_hold the unit array is its drawn layout's
+extraction (capacitance only, 1090 fF of wiring); every other block is its schematic, with
+estimated wire loads. latch_hold's bench holds the latches alone (schematic). The sequencer's
+rows are logic: its Icarus bench with the model, and its routed layout from the OpenROAD
+flow. Each row is the worst over the mismatch samples where it has them. The margin is the
+distance of the worst corner from the limit, as a share of the limit; the design target is
+30 %. doc/datasheet.md gives the same table with the macro's operation and curves.
 
 | row | limit | typical | slow_cold | fast_hot | margin |
 |---|---|---|---|---|---|
-| dnl (10 samples) | <= 0.7 LSB | 0.195 | 0.215 | 0.164 | 69 % |
-| inl (10 samples) | <= 1.0 LSB | 0.229 | 0.232 | 0.288 | 71 % |
+| dnl (10 samples) | <= 0.7 LSB | 0.360 | 0.400 | 0.315 | 43 % |
+| inl (10 samples) | <= 1.0 LSB | 0.290 | 0.304 | 0.362 | 64 % |
 | psrr_1mhz | <= 0.25 LSB | 0.187 | 0.231 | 0.157 | 7 % |
 | psrr_10mhz (stretch) | <= 0.25 LSB | 0.275 (missed) | 0.317 (missed) | 0.247 | - |
 | settling | <= 300 ns | 49.6 | 51.1 | 48.7 | 83 % |
@@ -266,28 +269,39 @@ of the worst corner from the limit, as a share of the limit; the design target i
 | function | <= 10 LSB | 0.80 | 2.07 | 3.96 | 60 % |
 | pm_code0 | >= 45 deg | 70.9 | 72.0 | 69.7 | 55 % |
 | pm_full_scale | >= 45 deg | 73.2 | 74.2 | 72.3 | 61 % |
+| model_agreement (3 samples) | <= 0.2 LSB | 0.011 | 0.020 | 0.020 | 90 % |
+| sequencer_bench | 0 failures | 0 | - | - | - |
+| sequencer_reset | 0 unknown outputs | 0 | - | - | - |
+| flow_setup_slow / fast | >= 0 ns | 74.2 / 74.6 | - | - | - |
+| flow_hold_slow / fast | >= 0 ns | 0.447 / 0.158 | - | - | - |
+| flow_route | 0 violations | 0 | - | - | - |
 | pd_current_iref (own) | <= 1 uA | 0.129 | 0.089 | 0.974 | 3 % |
 | latch_hold (own, 3 samples) | 0 wrong of 257 | 0 | 0 (1) | 0 (1) | - |
+| model_dnl (own, no mismatch) | <= 0.7 LSB | 0.020 | - | - | 97 % |
 
 (1) The row holds at typical in CI; at slow_cold and fast_hot the same 3 samples ran once
 outside it (`signoff sim signoff/trasink.toml latch --corner slow_cold,fast_hot --samples 3`,
-on 5ea4dc4).
+on 5ea4dc4, whose latches are the same).
 
-The run before it, on commit c1edbd6 with the array's schematic (16 dummies and 1 pF of
-estimated gate-line wiring), measured all 30 linearity runs as well. Against it the drawn
-array moved settling (46.0, 26.7 and 46.6 ns at typical, slow_cold and fast_hot),
-pm_full_scale (down 0.4 to 0.6 degrees), psrr_1mhz (up 0.002 to 0.004 LSB) and psrr_10mhz
-(0.258, 0.296 and 0.232 LSB); wakeup, pd_current, supply_current, function and pm_code0
-moved by less than 1 %. Its DNL and INL were 0.352 and 0.324 LSB at worst. The 75 added
-dummies take mismatch draws, so the devices after them in the netlist drew other values,
-and the two runs' linearity samples are different draws.
+The linearity deck now places the macro ahead of the bench's kit devices, so that the model
+bench's block deck draws the same mismatch; its samples are therefore other draws than
+those of the earlier runs (on 5ea4dc4 the worst DNL and INL were 0.215 and 0.288 LSB). The
+model bench's sweeps are the linearity deck itself: its samples 1 to 3 repeat the linearity
+bench's to the last digit. The model's INL follows the transistors' within 0.020 LSB; the
+return's bend at the lowest codes (about 0.2 LSB at fast_hot) is carried by the model's pin
+current at code 0 against the voltage on IOUT. Over 1,000 mismatch samples at each corner
+the model's worst DNL is 0.623 LSB and worst INL 0.410 LSB, at slow_cold, every sample within
+both limits (doc/model_yield.md).
 
 signoff/unit_array.toml, in the same run, ended SIGNOFF PASS: DRC clean, LVS matched,
 bit_weight 0.138 LSB worst (at most 0.35, 10 samples at each corner, with wire resistance),
 area 9558.6 um2, and the layout fault caught.
 
-The planted fault psrr_vpg_to_vss (the 2 pF on the 1:1 PMOS stage's gate returned to VSS)
-fails psrr_1mhz, as it must. The bias bench reads the operating points of named unit
+The planted faults are caught in the same run: psrr_vpg_to_vss (the 2 pF on the 1:1 PMOS
+stage's gate returned to VSS) fails psrr_1mhz (2.05 to 2.97 LSB), msb_127_units (the MSB
+group drawn with 127 units) fails model_dnl (1.0 LSB), and rel_clamp_early (the pins of
+rel_clamp's gate swapped) fails sequencer_bench (208 failures). The bias bench reads the
+operating points of named unit
 devices, which the extraction renumbers, so it runs on the schematic (`signoff sim
 signoff/trasink.toml bias --corner typical,slow_cold,fast_hot --schematic`). Its last run,
 on this circuit while the array's netlist still had 16 dummies, gave:
@@ -307,17 +321,17 @@ doc/crossings.md holds the same benches at the five crossings (`make crossings`)
 is met there, the output cascode has -5 mV at ss, 1.08 V, 85 C, and the 10 MHz stretch row
 is missed at three of them.
 
-Not met yet (signoff/pending, printed by CI): CI's cost (the linearity runs that give every
-figure take 181 CPU-minutes, and the whole run is over its budget; doc/failures.md records
-four attempts); the 10 MHz stretch row; the design targets listed there; and every part not
-built yet (the real-number model and model_agreement, the sequencer's self-checking bench,
-reset test and flow rows, the datasheet, two of the four planted faults). doc/failures.md
-keeps each design failure met so far, doc/design_review.rst the review table.
+Not met yet (signoff/pending, printed by CI): CI's cost (the 30 linearity runs and the model
+bench's 9 sweeps of the same deck take 230 CPU-minutes, and the whole run is over its budget;
+doc/failures.md records seven attempts), the 10 MHz stretch row, the sequencer bench's blind
+spot for a pulse that zero-delay simulation cannot show, and the design targets listed there.
+doc/failures.md keeps each design failure met so far, doc/design_review.rst the review table.
 
 ![DNL and INL, typical, the measured mismatch samples](doc/linearity_typical.png)
 ![Function bench, typical](doc/function_typical.png)
 
-The two plots are written by `make plots` (doc/plots.py) from the run on commit 5ea4dc4.
+These plots and the others of doc/datasheet.md are written by `make plots` (doc/plots.py)
+from the run on commit 6c2f69c.
 
 ## Set-up and use
 
@@ -349,15 +363,17 @@ test into build/seq/bench.
 
 ## Run times
 
-- One linearity run (one mismatch sample, 256 codes in one 513 us transient): about 6 CPU-
-  minutes in the clean-clone run (30 runs, eight at a time beside the other benches); the 30
-  runs took 181 CPU-minutes.
+- One linearity run (one mismatch sample, 256 codes in one 513 us transient): about 5.9
+  CPU-minutes in the clean-clone run (30 runs, eight at a time beside the other benches); the
+  30 runs took 177 CPU-minutes and the model bench's 10 runs 53 (its 9 mismatch runs each hold
+  a sweep of the same deck). The other benches took 46 CPU-minutes together (loop 11.5, latch
+  7.2, wakeup 6.1, pd 5.0, function 4.8, supply 3.5, settling 2.4, psrr 2.2, seqflow 0.8,
+  seqbench 0.1), from each run folder's first and last file times.
 - One whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores: packages, build
   with the array's GDS, gm/ID tables, 187 tests, the own layout checks, `signoff run` whole on
-  signoff/trasink.toml with the psrr fault and on signoff/unit_array.toml with the layout
-  fault): 2109 s (35 minutes) wall time, 242.7 CPU-minutes (user plus system of every process
-  it started), as `.ci/run` prints at its end, on commit 5ea4dc4. That is over the budget of
+  signoff/trasink.toml with its three faults and on signoff/unit_array.toml with the layout
+  fault): 2315 s (39 minutes) wall time, 277.4 CPU-minutes (user plus system of every process
+  it started), as `.ci/run` prints at its end, on commit 6c2f69c. That is over the budget of
   about 30 minutes and 200 CPU-minutes (signoff/pending, ci_budget); on a 2-core machine it
-  would take about two hours. A second clean-clone run, on the docs commit 15bf28b after it,
-  ended the same way in 2324 s and 271.0 CPU-minutes, with nothing else running; the run on
-  commit c1edbd6 (schematic array) took 1956 s and 229.4 CPU-minutes.
+  would take about 140 minutes. The earlier run on commit 5ea4dc4, before the model bench,
+  took 2109 s and 242.7 CPU-minutes.

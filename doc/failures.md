@@ -397,3 +397,18 @@ says otherwise. The entries after "Second circuit" belong to the circuit of this
   (PDN-0185).
 - Cause: the stock grid's strap pitch is wider than so small a core.
 - Fix: 15 % utilisation, a 94 x 94 um die with a 58.6 x 56.7 um core.
+
+## Model against the transistors: 0.204 LSB at fast_hot (model/trasink_model.sv)
+- Failed: the first model (bit currents and conductances from the block deck, the zero-scale
+  current and the summing node's offset from the macro's codes 0 and 255) followed the
+  linearity deck within 0.08 LSB of INL at typical and slow_cold, but missed model_agreement
+  at fast_hot sample 2 (0.204 LSB against 0.2; `signoff sim ... model --corner fast_hot
+  --samples 2`). The difference rose over the first codes (DNL 0.09, 0.03, 0.02 LSB at codes 1
+  to 3) and stayed near 0.2 LSB from code 24, the shape of a current that saturates.
+- Cause: the return's PMOS sits at VSD = the load's VSG, about 0.12 V at code 0 and fast_hot,
+  where a weak-inversion device is still leaving saturation; as the code raises the load's
+  VSG, the return grows by about 0.16 uA and takes it from the pin (DR-5). The model had no
+  dependence on the voltage at IOUT.
+- Fix: the codes deck pulls IOUT down in 50 mV steps at code 0 and the model carries that pin
+  current against the pin voltage; the model bench solves the pin voltage on the load's own
+  curve (benches/model/load.sp). Agreement 0.020 LSB at fast_hot, 0.011 at typical.

@@ -1,0 +1,166 @@
+# trasink datasheet
+
+trasink is an 8-bit binary-weighted current-steering DAC that sinks the input current of an
+LED driver in a wearable photoplethysmography chip. It is a hard macro in IHP SG13G2 on the
+1.2 V digital supply, untrimmed, with 200 uA full scale (1 LSB = 200 uA/255 = 0.784 uA), a
+power-down input and a wake-up sequencer of its own.
+
+## Design
+
+The 255 unit sinks are long NMOS devices (W = 1.5 um, L = 10 um, gm/ID about 10) without
+cascodes of their own. Bit b steers 2^b units either to the summing node SUM or to a dump
+node that the dump amplifier holds at the same level. A regulated cascode (OTA and output
+NMOS) holds SUM at VX, the drain voltage of the 20 reference units of the gate-line diode,
+so every unit sees the reference's VDS at every code. The stack fits in 1.08 V at slow and
+cold, the mirror ratio does not depend on the units' VDS, and supply ripple at megahertz
+rates is held off the output current. VX comes from a VT-cancelling pair and rises with
+temperature as the units' vdsat does, keeping each unit 0.1 V above vdsat.
+
+The unit array is drawn (84.5 x 113.1 um, 370 devices with 91 dummies, common-centroid in
+point-symmetric pairs with bit 0 and the reference at the centre); every other block is a
+schematic with estimated wire loads. The sequencer is synthesised logic on sg13g2_stdcell,
+routed by the kit's OpenROAD flow.
+
+![unit array layout](unit_array_layout.png)
+
+## Ports
+
+| port | direction | level | function |
+|---|---|---|---|
+| VDD | supply | 1.08 to 1.32 V | digital supply, also the dump current's return |
+| VSS | supply | 0 V | ground |
+| IREF | input | | 2 uA reference current into the pin |
+| IOUT | output | 0.49 V or more | current sink, 0 to 200 uA, into the LED driver's diode-connected PMOS |
+| D[7:0] | input | CMOS | code |
+| STB | input | CMOS | a rising edge loads D; up to 2 MS/s |
+| PD | input | CMOS | 1 = power-down, asynchronous |
+| CLK | input | CMOS | 8 MHz clock of the wake-up sequencer, may run in power-down |
+| RDY | output | CMOS | 1 once the wake-up sequence has ended |
+
+## Normal operation
+
+**Codes.** The output current is I(0) + code x 1 LSB, with I(0) about 0.6 to 0.8 uA. D is
+loaded into the data latches on the rising edge of STB and steers the bits from that edge
+on. D must be stable ahead of the rising edge and may change from the falling edge on: the
+latches have no hold time on that edge (row latch_hold). The benches give D at least 250 ns
+of set-up. A code change settles to 0.5 LSB within the settling row's time.
+
+**Power-down.** PD = 1 turns off the bias and the loop, drives both gates of every switch
+pair to VSS and resets the sequencer, which stops its own clock. The supply and output
+currents then fall to the power-down row's figure. The latches stay powered: a code loaded
+in power-down is the one the output takes at wake-up (the wakeup bench loads its code there).
+
+**Wake-up.** When PD falls, the sequencer counts the gated 8 MHz clock: the bias starts
+with a boost, the loop is enabled, the output clamp is released, the bits leave the dump
+side, and RDY rises 13 counts after the bias came on (about 1.8 us after the release at
+8 MHz). The output is within 0.5 LSB of the loaded code within the wake-up row's time.
+
+| count | event |
+|---|---|
+| 0 | bias and boost on |
+| 4 | boost off |
+| 8 | loop on |
+| 9 | clamp released |
+| 11 | bits leave the dump side |
+| 13 | RDY on, the sequencer's clock stops |
+
+## Specification and results
+
+The limits are those of ../shared/specification.md; the figures come from the clean-clone
+run of `.ci/run` on commit 6c2f69c (`signoff run signoff/trasink.toml`, whole, which ended
+SIGNOFF PASS). In every transistor row the unit array is its drawn layout's extraction
+(capacitance only) and every other block its schematic with estimated wire loads; the
+latch_hold row simulates the latches alone (schematic). Rows with mismatch give the worst of
+their samples. The margin is the worst corner's distance from the limit as a share of it.
+
+| row | limit | typical | slow_cold | fast_hot | margin |
+|---|---|---|---|---|---|
+| dnl, 10 samples | <= 0.7 LSB | 0.360 | 0.400 | 0.315 | 43 % |
+| inl, 10 samples | <= 1.0 LSB | 0.290 | 0.304 | 0.362 | 64 % |
+| psrr_1mhz | <= 0.25 LSB | 0.187 | 0.231 | 0.157 | 7 % |
+| psrr_10mhz (stretch, gates nothing) | <= 0.25 LSB | 0.275 | 0.317 | 0.247 | missed |
+| settling, code 0 to 255 | <= 300 ns | 49.6 | 51.1 | 48.7 | 83 % |
+| wakeup, mid-scale | <= 3 us | 1.73 | 1.72 | 2.03 | 32 % |
+| pd_current | <= 1 uA | 0.129 | 0.089 | 0.973 | 3 % |
+| supply_current | <= 400 uA | 303.7 | | | 24 % |
+| function_typical | <= 5 LSB | 0.80 | | | 84 % |
+| function | <= 10 LSB | 0.80 | 2.07 | 3.96 | 60 % |
+| pm_code0 | >= 45 deg | 70.9 | 72.0 | 69.7 | 55 % |
+| pm_full_scale | >= 45 deg | 73.2 | 74.2 | 72.3 | 61 % |
+| model_agreement, 3 samples | <= 0.2 LSB | 0.011 | 0.020 | 0.020 | 90 % |
+| sequencer_bench | 0 failures | 0 | | | |
+| sequencer_reset | 0 unknown outputs | 0 | | | |
+| flow_setup_slow, flow_setup_fast | >= 0 ns | 74.2, 74.6 | | | |
+| flow_hold_slow, flow_hold_fast | >= 0 ns | 0.447, 0.158 | | | |
+| flow_route | 0 violations | 0 | | | |
+
+The project adds three rows of its own: pd_current_iref (the power-down current with the
+2 uA reference connected, 0.129, 0.089 and 0.974 uA against 1 uA), latch_hold (0 of 257
+strobes latched wrong with the data moving as STB falls, 3 samples at typical) and model_dnl
+(the model's DNL at typical without mismatch, 0.020 LSB against 0.7). The flow rows come
+from the sequencer routed by the kit's OpenROAD flow and timed at its slow and fast Liberty
+corners with a 5 % derate (the seqflow bench); sequencer_bench and sequencer_reset from the
+Icarus bench of the RTL with the model (the seqbench bench).
+
+The planted faults are each caught in the same run: the decoupling of the 1:1 PMOS stage's
+gate returned to VSS fails psrr_1mhz, the MSB group drawn with 127 units fails model_dnl
+(1.0 LSB), the pins of rel_clamp's gate swapped fail sequencer_bench, and the substrate-tie
+row dropped from the array fails the project's LU.b check (signoff/unit_array.toml).
+
+Records too long for CI run on the model: over 1,000 mismatch samples at each corner its
+worst DNL is 0.543, 0.623 and 0.473 LSB and its worst INL 0.376, 0.410 and 0.409 LSB at
+typical, slow_cold and fast_hot, every sample within both limits (doc/model_yield.md,
+`make model_yield`).
+
+Design targets of 30 % margin that are missed (psrr_1mhz, pd_current, supply_current) and
+the 10 MHz stretch row are listed with their causes in signoff/pending.
+
+## Real-number model
+
+model/trasink_model.sv models the macro for chip-level simulation in SystemVerilog with real
+ports. At a voltage v on IOUT (input v_iout) it sinks
+
+    I(code, v) = i_pin0(v) + gain x sum over set bits k of (i_k + g_k x dv(code))
+    dv(code)   = dv0 + r_sum x sum over set bits k of i_k
+
+i_k and g_k are each bit's current and output conductance with its drains at VX, from two
+operating points of the reference, bias and array blocks (benches/model/blocks.sp). A short
+transient of the macro (benches/model/codes.sp) gives the rest: i_pin0(v), the pin current
+at code 0 as IOUT is pulled down in 50 mV steps (the keep-alive less the return, which falls
+off as the return's PMOS leaves saturation near VDD); the gain at full scale against the
+block currents; and the offset of SUM from VX at codes 0 and 255. The output follows
+I(code, v) with a first-order time constant once the sequencer has released the loop; while
+the bits are parked it carries i_pin0(v), and in power-down i_pd. The parameters are read
+from a file (+params=FILE), one "name value" pair a line; without one the model is ideal.
+
+The model bench (benches/model.py) builds the parameters of each corner and mismatch sample,
+runs the model over the 256 codes on the bench's load (its voltage against its current from
+benches/model/load.sp) in Icarus, and in mismatch runs compares the model's INL with the
+linearity deck's on the same sample (row model_agreement). The block deck draws the same
+mismatch as the macro because it repeats trasink_core's first blocks in their order, and the
+bench fails if the two gate lines differ by more than 0.5 mV.
+
+## Area
+
+The drawn unit array measures 84.5 x 113.1 um (9558.6 um2, from LVS in
+signoff/unit_array.toml, whose run on the same commit ended SIGNOFF PASS with DRC clean).
+The other blocks are not drawn, so the macro's area is not known yet.
+
+## Curves
+
+Written by `make plots` (doc/plots.py) from the run folder of the commit above; every curve
+but the layout is a simulation of the macro with the extracted array.
+
+![DNL and INL, typical, 10 mismatch samples](linearity_typical.png)
+
+![output against code, typical](function_typical.png)
+
+![INL of the transistors and of the model, typical, 3 samples](model_inl.png)
+
+![settling from code 0 to 255](settling.png)
+
+![wake-up at mid-scale](wakeup.png)
+
+![supply ripple: peak movement against frequency, and the output at typical](ripple.png)
+
+![loop gain and phase at code 0 and full scale, typical](loop_gain.png)
