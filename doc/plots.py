@@ -119,11 +119,11 @@ def ripple_plot(folder):
     for corner in CORNERS:
         freq = [1e6, 10e6]
         peak = [values[("psrr_1mhz", corner)], values[("psrr_10mhz", corner)]]
-        left.semilogx(freq, peak, "o-", ms=4, lw=0.8, label=corner)
+        left.semilogx(freq, peak, "o", ms=5, label=corner)
     left.axhline(0.25, color="k", lw=0.6, ls="--")
     left.set_xlabel("ripple frequency (Hz)")
     left.set_ylabel("peak movement (LSB)")
-    left.set_title("20 mV peak on VDD, full scale", fontsize=9)
+    left.set_title("20 mV peak on VDD at 1 and 10 MHz, full scale", fontsize=9)
     left.legend(fontsize=8)
     for table, freq in (("ripple1.txt", 1e6), ("ripple10.txt", 10e6)):
         names, data = read_waveform(folder / "spec" / "psrr" / "typical" / table, columns=(2,))

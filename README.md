@@ -197,14 +197,15 @@ against the whole array and are matched to one another instead (doc/failures.md)
 
 ![The drawn unit array, each unit coloured by its group](doc/unit_array_layout.png)
 
-signoff/unit_array.toml signs the array off alone: zero errors in the kit's KLayout DRC deck,
+signoff/unit_array.toml signs the array off alone: zero errors in the kit's KLayout DRC deck
+(antenna and density rules not run),
 an LVS match (370 devices, 11 ports), extraction with wire resistance, and the own row
 bit_weight (the largest error of a bit's weight, drains at 0.3 V, 10 mismatch samples at each
 corner; at most 0.35 LSB). signoff/trasink.toml simulates the array's extraction with
 capacitance only (1090 fF of wiring), in place of the schematic and the gate line's estimated
 1 pF, in every bench that holds the array. The wires' resistance moved the largest bit-weight
-error by at most 0.016 LSB (typical, two samples, DC); it adds 4,758 resistors to the
-array's netlist and was not tried in the macro's transient benches.
+error by at most 0.016 LSB (typical, two samples, DC); it adds 4,860 resistors to the
+array's netlist (run of 6c2f69c) and was not tried in the macro's transient benches.
 
 The project checks two of the kit's rules with its own scripts, run by `make rules` on the
 built GDS: layout/rules/lub.py (LU.b: every point of an N+ area outside an NWell within 20 um
@@ -246,12 +247,15 @@ N+ areas beyond reach.
 ## Results
 
 The figures below were made by the clean-clone run of `.ci/run` on commit 6c2f69c (`signoff
-run signoff/trasink.toml`, whole), which ended SIGNOFF PASS: every row of the specification
-is met. In every transistor row but latch_hold the unit array is its drawn layout's
-extraction (capacitance only, 1090 fF of wiring); every other block is its schematic, with
-estimated wire loads. latch_hold's bench holds the latches alone (schematic). The sequencer's
-rows are logic: its Icarus bench with the model, and its routed layout from the OpenROAD
-flow. Each row is the worst over the mismatch samples where it has them. The margin is the
+run signoff/trasink.toml`, whole), which ended SIGNOFF PASS. Every gating row is met, and
+the stretch row psrr_10mhz is missed. In every transistor row but latch_hold the unit array
+is its drawn layout's extraction (capacitance only, 1090 fF of wiring), and every other block
+is its schematic with estimated wire loads, so signoff labels the rows "on the schematic".
+The sequencer is its RTL through d_cosim in the function and wakeup benches and its
+synthesised kit-cell transistors (no wire loads) in the pd and supply benches. latch_hold's
+bench holds the eight latch bits with their switches, the bias generator and the dump
+amplifier on lumped unit devices (schematic). The sequencer's own rows are logic: its Icarus
+bench with the model, and its routed layout from the OpenROAD flow. Each row is the worst over the mismatch samples where it has them. The margin is the
 distance of the worst corner from the limit, as a share of the limit; the design target is
 30 %. doc/datasheet.md gives the same table with the macro's operation and curves.
 
@@ -283,11 +287,9 @@ distance of the worst corner from the limit, as a share of the limit; the design
 outside it (`signoff sim signoff/trasink.toml latch --corner slow_cold,fast_hot --samples 3`,
 on 5ea4dc4, whose latches are the same).
 
-The linearity deck now places the macro ahead of the bench's kit devices, so that the model
-bench's block deck draws the same mismatch; its samples are therefore other draws than
-those of the earlier runs (on 5ea4dc4 the worst DNL and INL were 0.215 and 0.288 LSB). The
-model bench's sweeps are the linearity deck itself: its samples 1 to 3 repeat the linearity
-bench's to the last digit. The model's INL follows the transistors' within 0.020 LSB; the
+The linearity deck places the macro ahead of the bench's kit devices, so that the model
+bench's block deck draws the same mismatch. The model bench's sweeps are the linearity deck itself: its samples 1 to 3 repeat the linearity
+bench's to the last digit. The model's INL follows the transistors' within 0.020 LSB. The
 return's bend at the lowest codes (about 0.2 LSB at fast_hot) is carried by the model's pin
 current at code 0 against the voltage on IOUT. Over 1,000 mismatch samples at each corner
 the model's worst DNL is 0.623 LSB and worst INL 0.410 LSB, at slow_cold, every sample within
@@ -323,7 +325,8 @@ is missed at three of them.
 
 Not met yet (signoff/pending, printed by CI): CI's cost (the 30 linearity runs and the model
 bench's 9 sweeps of the same deck take 230 CPU-minutes, and the whole run is over its budget;
-doc/failures.md records seven attempts), the 10 MHz stretch row, the sequencer bench's blind
+doc/failures.md records seven attempts), the macro's area (only the unit array is drawn),
+the 10 MHz stretch row, the sequencer bench's blind
 spot for a pulse that zero-delay simulation cannot show, and the design targets listed there.
 doc/failures.md keeps each design failure met so far, doc/design_review.rst the review table.
 
@@ -348,7 +351,7 @@ On a fresh machine these two commands do all the set-up and run the work:
     make demo     # builds, then runs the function bench at the typical corner and prints
                   # the code-to-current table
     make check    # what CI runs: build from source (the array's GDS too), gm/ID tables,
-                  # pytest, the own layout checks, and signoff run on signoff/trasink.toml
+                  # pytest, the project's layout checks, and signoff run on signoff/trasink.toml
                   # and signoff/unit_array.toml, whole
 
 `make crossings` runs the short benches at the crossings (outside CI, about 40 CPU-minutes);
@@ -364,15 +367,17 @@ test into build/seq/bench.
 ## Run times
 
 - One linearity run (one mismatch sample, 256 codes in one 513 us transient): about 5.9
-  CPU-minutes in the clean-clone run (30 runs, eight at a time beside the other benches); the
-  30 runs took 177 CPU-minutes and the model bench's 10 runs 53 (its 9 mismatch runs each hold
-  a sweep of the same deck). The other benches took 46 CPU-minutes together (loop 11.5, latch
+  minutes in the clean-clone run, as elapsed time of the one-thread run from its folder's
+  first and last file times (30 runs, eight at a time beside the other benches). Measured so,
+  the 30 runs took 177 minutes and the model bench's 10 runs 53 (its 9 mismatch runs each hold
+  a sweep of the same deck); the other benches took 43.6 minutes together (loop 11.5, latch
   7.2, wakeup 6.1, pd 5.0, function 4.8, supply 3.5, settling 2.4, psrr 2.2, seqflow 0.8,
-  seqbench 0.1), from each run folder's first and last file times.
-- One whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores: packages, build
-  with the array's GDS, gm/ID tables, 187 tests, the own layout checks, `signoff run` whole on
+  seqbench 0.1). Up to 14 runs shared the 8 cores at times, so these are not CPU times.
+- One whole CI run (`.ci/run` on a clean clone, run here with HOME set to an empty folder on
+  this machine's 8 cores: packages, build with the array's GDS, gm/ID tables, 187 tests, the
+  project's layout checks, `signoff run` whole on
   signoff/trasink.toml with its three faults and on signoff/unit_array.toml with the layout
-  fault): 2315 s (39 minutes) wall time, 277.4 CPU-minutes (user plus system of every process
+  fault): 2315 s (38.6 minutes) wall time, 277.4 CPU-minutes (user plus system of every process
   it started), as `.ci/run` prints at its end, on commit 6c2f69c. That is over the budget of
   about 30 minutes and 200 CPU-minutes (signoff/pending, ci_budget); on a 2-core machine it
   would take about 140 minutes. The earlier run on commit 5ea4dc4, before the model bench,

@@ -2,8 +2,14 @@
 
 trasink is an 8-bit binary-weighted current-steering DAC that sinks the input current of an
 LED driver in a wearable photoplethysmography chip. It is a hard macro in IHP SG13G2 on the
-1.2 V digital supply, untrimmed, with 200 uA full scale (1 LSB = 200 uA/255 = 0.784 uA), a
-power-down input and a wake-up sequencer of its own.
+1.2 V digital supply (1.08 to 1.32 V, -20 to 85 C), untrimmed, with 200 uA full scale
+(1 LSB = 200 uA/255 = 0.784 uA), a power-down input and a wake-up sequencer.
+
+| corner | process | VDD | temperature |
+|---|---|---|---|
+| typical | tt | 1.2 V | 27 C |
+| slow_cold | ss, wcs passives | 1.08 V | -20 C |
+| fast_hot | ff, bcs passives | 1.32 V | 85 C |
 
 ## Design
 
@@ -11,9 +17,10 @@ The 255 unit sinks are long NMOS devices (W = 1.5 um, L = 10 um, gm/ID about 10)
 cascodes of their own. Bit b steers 2^b units either to the summing node SUM or to a dump
 node that the dump amplifier holds at the same level. A regulated cascode (OTA and output
 NMOS) holds SUM at VX, the drain voltage of the 20 reference units of the gate-line diode,
-so every unit sees the reference's VDS at every code. The stack fits in 1.08 V at slow and
-cold, the mirror ratio does not depend on the units' VDS, and supply ripple at megahertz
-rates is held off the output current. VX comes from a VT-cancelling pair and rises with
+so every unit sees the reference's VDS at every code, within about 2 mV on SUM and 16 mV on
+the dumped drains at fast_hot (bias bench). The stack fits in 1.08 V at slow and cold, the
+mirror ratio does not depend on the units' VDS, and supply ripple at 1 MHz is held off the
+output current. VX comes from a VT-cancelling pair and rises with
 temperature as the units' vdsat does, keeping each unit 0.1 V above vdsat.
 
 The unit array is drawn (84.5 x 113.1 um, 370 devices with 91 dummies, common-centroid in
@@ -30,7 +37,7 @@ routed by the kit's OpenROAD flow.
 | VDD | supply | 1.08 to 1.32 V | digital supply, also the dump current's return |
 | VSS | supply | 0 V | ground |
 | IREF | input | | 2 uA reference current into the pin |
-| IOUT | output | 0.49 V or more | current sink, 0 to 200 uA, into the LED driver's diode-connected PMOS |
+| IOUT | output | VDD less the load's VSG | current sink, 0 to 200 uA, into the LED driver's diode-connected PMOS; the plan's headroom budget asks 0.49 V or more at slow_cold |
 | D[7:0] | input | CMOS | code |
 | STB | input | CMOS | a rising edge loads D; up to 2 MS/s |
 | PD | input | CMOS | 1 = power-down, asynchronous |
@@ -39,11 +46,12 @@ routed by the kit's OpenROAD flow.
 
 ## Normal operation
 
-**Codes.** The output current is I(0) + code x 1 LSB, with I(0) about 0.6 to 0.8 uA. D is
-loaded into the data latches on the rising edge of STB and steers the bits from that edge
-on. D must be stable ahead of the rising edge and may change from the falling edge on: the
-latches have no hold time on that edge (row latch_hold). The benches give D at least 250 ns
-of set-up. A code change settles to 0.5 LSB within the settling row's time.
+**Codes.** The output current is I(0) + code x 1 LSB, with I(0) about 0.5 to 0.8 uA
+(function bench). D is loaded into the data latches on the rising edge of STB and steers the
+bits from that edge on. D must be stable ahead of the rising edge and may change from the
+falling edge on, because the latches have no hold time on that edge (row latch_hold). The
+benches give D at least 100 ns of set-up. A step from code 0 to 255 settles to 0.5 LSB within
+the settling row's time.
 
 **Power-down.** PD = 1 turns off the bias and the loop, drives both gates of every switch
 pair to VSS and resets the sequencer, which stops its own clock. The supply and output
@@ -53,7 +61,7 @@ in power-down is the one the output takes at wake-up (the wakeup bench loads its
 **Wake-up.** When PD falls, the sequencer counts the gated 8 MHz clock: the bias starts
 with a boost, the loop is enabled, the output clamp is released, the bits leave the dump
 side, and RDY rises 13 counts after the bias came on (about 1.8 us after the release at
-8 MHz). The output is within 0.5 LSB of the loaded code within the wake-up row's time.
+8 MHz). The output is within 0.5 LSB of its settled value within the wake-up row's time.
 
 | count | event |
 |---|---|
@@ -69,9 +77,12 @@ side, and RDY rises 13 counts after the bias came on (about 1.8 us after the rel
 The limits are those of ../shared/specification.md; the figures come from the clean-clone
 run of `.ci/run` on commit 6c2f69c (`signoff run signoff/trasink.toml`, whole, which ended
 SIGNOFF PASS). In every transistor row the unit array is its drawn layout's extraction
-(capacitance only) and every other block its schematic with estimated wire loads; the
-latch_hold row simulates the latches alone (schematic). Rows with mismatch give the worst of
-their samples. The margin is the worst corner's distance from the limit as a share of it.
+(capacitance only) and every other block its schematic with estimated wire loads, so signoff
+labels the rows "on the schematic". The sequencer is its RTL through d_cosim in the function
+and wakeup benches and its synthesised kit-cell transistors in the pd and supply benches. The
+latch_hold row simulates the eight latch bits with their switches, the bias generator and the
+dump amplifier on lumped unit devices (schematic). Rows with mismatch give the worst of their
+samples. The margin is the worst corner's distance from the limit as a share of it.
 
 | row | limit | typical | slow_cold | fast_hot | margin |
 |---|---|---|---|---|---|
@@ -107,18 +118,30 @@ gate returned to VSS fails psrr_1mhz, the MSB group drawn with 127 units fails m
 (1.0 LSB), the pins of rel_clamp's gate swapped fail sequencer_bench, and the substrate-tie
 row dropped from the array fails the project's LU.b check (signoff/unit_array.toml).
 
-Records too long for CI run on the model: over 1,000 mismatch samples at each corner its
-worst DNL is 0.543, 0.623 and 0.473 LSB and its worst INL 0.376, 0.410 and 0.409 LSB at
-typical, slow_cold and fast_hot, every sample within both limits (doc/model_yield.md,
-`make model_yield`).
+The model's linearity over 1,000 mismatch samples at each corner (`make model_yield`, run on
+the model and decks of commit 6c2f69c outside CI, doc/model_yield.md) has its worst DNL at
+0.543, 0.623 and 0.473 LSB and its worst INL at 0.376, 0.410 and 0.409 LSB at typical,
+slow_cold and fast_hot, every sample within both limits. Each sample's bit currents come from
+its own block run, and the code-0 current, gain and offset from the corner's nominal run.
 
-Design targets of 30 % margin that are missed (psrr_1mhz, pd_current, supply_current) and
-the 10 MHz stretch row are listed with their causes in signoff/pending.
+Design targets that are missed (30 % margin on psrr_1mhz, pd_current and supply_current,
+0.1 V above vdsat, SUM and the dumped drains near VX), the 10 MHz stretch row and CI's cost
+are listed with their causes in signoff/pending.
 
 ## Real-number model
 
-model/trasink_model.sv models the macro for chip-level simulation in SystemVerilog with real
-ports. At a voltage v on IOUT (input v_iout) it sinks
+model/trasink_model.sv models the macro for chip-level simulation in SystemVerilog. It takes
+D, STB and PD, the five control outputs of the sequencer (rtl/sequencer.sv sits beside it and
+gives RDY), and the voltage on IOUT as a real input; its output iout is the sunk current in A.
+
+| port | type | function |
+|---|---|---|
+| d[7:0], stb, pd | logic | as the macro's pins |
+| en_bias, boost, en_loop, rel_clamp, park | logic | from the sequencer |
+| v_iout | real, V | voltage on IOUT, from the load's model |
+| iout | real, A | current sunk into IOUT |
+
+At a voltage v on IOUT it sinks
 
     I(code, v) = i_pin0(v) + gain x sum over set bits k of (i_k + g_k x dv(code))
     dv(code)   = dv0 + r_sum x sum over set bits k of i_k
@@ -131,7 +154,8 @@ off as the return's PMOS leaves saturation near VDD); the gain at full scale aga
 block currents; and the offset of SUM from VX at codes 0 and 255. The output follows
 I(code, v) with a first-order time constant once the sequencer has released the loop; while
 the bits are parked it carries i_pin0(v), and in power-down i_pd. The parameters are read
-from a file (+params=FILE), one "name value" pair a line; without one the model is ideal.
+from a file (+params=FILE), one "name value" pair a line. Without one the bits carry ideal
+currents with no conductance, the code-0 current is a fixed 0.64 uA and i_pd is 2 nA.
 
 The model bench (benches/model.py) builds the parameters of each corner and mismatch sample,
 runs the model over the 256 codes on the bench's load (its voltage against its current from
@@ -143,13 +167,15 @@ bench fails if the two gate lines differ by more than 0.5 mV.
 ## Area
 
 The drawn unit array measures 84.5 x 113.1 um (9558.6 um2, from LVS in
-signoff/unit_array.toml, whose run on the same commit ended SIGNOFF PASS with DRC clean).
+signoff/unit_array.toml, whose run on the same commit ended SIGNOFF PASS with no error in the
+kit's DRC deck; its antenna and density rules were not run).
 The other blocks are not drawn, so the macro's area is not known yet.
 
 ## Curves
 
-Written by `make plots` (doc/plots.py) from the run folder of the commit above; every curve
-but the layout is a simulation of the macro with the extracted array.
+Written by doc/plots.py from the sign-off folder of the run above (`make plots` runs it on
+build/signoff/trasink). Every curve but the layout is a simulation of the macro with the
+extracted array, and model_inl.png also shows the model.
 
 ![DNL and INL, typical, 10 mismatch samples](linearity_typical.png)
 
@@ -161,6 +187,6 @@ but the layout is a simulation of the macro with the extracted array.
 
 ![wake-up at mid-scale](wakeup.png)
 
-![supply ripple: peak movement against frequency, and the output at typical](ripple.png)
+![supply ripple: peak movement at 1 and 10 MHz, and the output at typical](ripple.png)
 
 ![loop gain and phase at code 0 and full scale, typical](loop_gain.png)
