@@ -12,28 +12,7 @@ Vdd vdd 0 dc {vdd}
 * release to four after RDY rises, and drives the sequencer's input bridge directly. Its
 * edges reach the RTL alone, whose clock gate is closed outside that span, and a buffered
 * clock all through the run would take most of the time points.
-Vclk clk 0 pwl(0 0
-+ 0.3125u 0 0.3127u {vdd} 0.375u {vdd} 0.3752u 0
-+ 0.4375u 0 0.4377u {vdd} 0.5u {vdd} 0.5002u 0
-+ 0.5625u 0 0.5627u {vdd} 0.625u {vdd} 0.6252u 0
-+ 0.6875u 0 0.6877u {vdd} 0.75u {vdd} 0.7502u 0
-+ 0.8125u 0 0.8127u {vdd} 0.875u {vdd} 0.8752u 0
-+ 0.9375u 0 0.9377u {vdd} 1u {vdd} 1.0002u 0
-+ 1.0625u 0 1.0627u {vdd} 1.125u {vdd} 1.1252u 0
-+ 1.1875u 0 1.1877u {vdd} 1.25u {vdd} 1.2502u 0
-+ 1.3125u 0 1.3127u {vdd} 1.375u {vdd} 1.3752u 0
-+ 1.4375u 0 1.4377u {vdd} 1.5u {vdd} 1.5002u 0
-+ 1.5625u 0 1.5627u {vdd} 1.625u {vdd} 1.6252u 0
-+ 1.6875u 0 1.6877u {vdd} 1.75u {vdd} 1.7502u 0
-+ 1.8125u 0 1.8127u {vdd} 1.875u {vdd} 1.8752u 0
-+ 1.9375u 0 1.9377u {vdd} 2u {vdd} 2.0002u 0
-+ 2.0625u 0 2.0627u {vdd} 2.125u {vdd} 2.1252u 0
-+ 2.1875u 0 2.1877u {vdd} 2.25u {vdd} 2.2502u 0
-+ 2.3125u 0 2.3127u {vdd} 2.375u {vdd} 2.3752u 0
-+ 2.4375u 0 2.4377u {vdd} 2.5u {vdd} 2.5002u 0
-+ 2.5625u 0 2.5627u {vdd} 2.625u {vdd} 2.6252u 0
-+ 2.6875u 0 2.6877u {vdd} 2.75u {vdd} 2.7502u 0
-+ 2.8125u 0 2.8127u {vdd} 2.875u {vdd} 2.8752u 0)
+Xclk clk 0 pulse_burst v2={vdd} delay=0.3125u width=62.3n period=125n
 Vpd spd 0 pwl(0 {vdd} 0.5u {vdd} 0.5002u 0)
 XBPD pd spd vdrv 0 sg13g2_buf_1
 Xseq clk pd en_bias boost en_loop rel_clamp park rdy vdd 0 sequencer_cosim

@@ -1,12 +1,6 @@
 #!/usr/bin/env python3
-"""The model bench: block runs give the real-number model its parameters, Icarus runs the
-model over all 256 codes, and in a mismatch run the transistor sweep of the same corner and
-sample (benches/linearity.sp) is compared with it.
-
-Run by signoff as a command bench, from the project root, with SIGNOFF_DIR, SIGNOFF_HEADER
-and SIGNOFF_NETLIST set. Prints "name = value" figures; exits non-zero when a simulation
-or a check fails.
-"""
+"""The model bench, run by signoff as a command bench from the project root with SIGNOFF_DIR,
+SIGNOFF_HEADER and SIGNOFF_NETLIST set; exits non-zero when a simulation or a check fails."""
 
 import os
 import re

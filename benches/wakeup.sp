@@ -1,5 +1,6 @@
 * wakeup: from the power-down release, with the sequencer in the loop, to the mid-scale output settled within 0.5 LSB
 .include spice/trasink_core.spice
+.include benches/pulse_train.spice
 .include $ROOT/spice/sequencer_cosim.spice
 .model sequencer_vvp d_cosim simulation="ivlng" delay=0.1n
 + sim_args=["$ROOT/build/seq/sequencer.vvp"]
@@ -26,28 +27,7 @@ Vout2 ld2 iout2 dc 0
 * and drives the sequencer's input bridge directly. Its edges reach the RTL alone, whose
 * clock gate is closed outside that span, and a buffered clock all through the run would
 * take most of the time points.
-Vclk clk 0 pwl(0 0
-+ 0.8125u 0 0.8127u {vdd} 0.875u {vdd} 0.8752u 0
-+ 0.9375u 0 0.9377u {vdd} 1u {vdd} 1.0002u 0
-+ 1.0625u 0 1.0627u {vdd} 1.125u {vdd} 1.1252u 0
-+ 1.1875u 0 1.1877u {vdd} 1.25u {vdd} 1.2502u 0
-+ 1.3125u 0 1.3127u {vdd} 1.375u {vdd} 1.3752u 0
-+ 1.4375u 0 1.4377u {vdd} 1.5u {vdd} 1.5002u 0
-+ 1.5625u 0 1.5627u {vdd} 1.625u {vdd} 1.6252u 0
-+ 1.6875u 0 1.6877u {vdd} 1.75u {vdd} 1.7502u 0
-+ 1.8125u 0 1.8127u {vdd} 1.875u {vdd} 1.8752u 0
-+ 1.9375u 0 1.9377u {vdd} 2u {vdd} 2.0002u 0
-+ 2.0625u 0 2.0627u {vdd} 2.125u {vdd} 2.1252u 0
-+ 2.1875u 0 2.1877u {vdd} 2.25u {vdd} 2.2502u 0
-+ 2.3125u 0 2.3127u {vdd} 2.375u {vdd} 2.3752u 0
-+ 2.4375u 0 2.4377u {vdd} 2.5u {vdd} 2.5002u 0
-+ 2.5625u 0 2.5627u {vdd} 2.625u {vdd} 2.6252u 0
-+ 2.6875u 0 2.6877u {vdd} 2.75u {vdd} 2.7502u 0
-+ 2.8125u 0 2.8127u {vdd} 2.875u {vdd} 2.8752u 0
-+ 2.9375u 0 2.9377u {vdd} 3u {vdd} 3.0002u 0
-+ 3.0625u 0 3.0627u {vdd} 3.125u {vdd} 3.1252u 0
-+ 3.1875u 0 3.1877u {vdd} 3.25u {vdd} 3.2502u 0
-+ 3.3125u 0 3.3127u {vdd} 3.375u {vdd} 3.3752u 0)
+Xclk clk 0 pulse_burst v2={vdd} delay=0.8125u width=62.3n period=125n
 Vpd spd 0 pwl(0 {vdd} 1u {vdd} 1.0002u 0)
 Vstb sstb 0 pwl(0 0 0.3u 0 0.3002u {vdd} 0.5502u {vdd} 0.5504u 0)
 Vhi shi 0 dc {vdd}
