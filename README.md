@@ -380,5 +380,8 @@ test into build/seq/bench.
   fault): 2315 s (38.6 minutes) wall time, 277.4 CPU-minutes (user plus system of every process
   it started), as `.ci/run` prints at its end, on commit 6c2f69c. That is over the budget of
   about 30 minutes and 200 CPU-minutes (signoff/pending, ci_budget); on a 2-core machine it
-  would take about 140 minutes. The earlier run on commit 5ea4dc4, before the model bench,
-  took 2109 s and 242.7 CPU-minutes.
+  would take about 140 minutes. The run on commit 9f0438a (the wakeup and function clocks
+  from the pulse-train generator, the same waveform) took 2373 s and 281.7 CPU-minutes and
+  gave every figure of the tables above at the precision shown (SIGNOFF PASS on both
+  configurations). The earlier run on commit 5ea4dc4, before the model bench, took 2109 s
+  and 242.7 CPU-minutes.
