@@ -6,7 +6,8 @@
 #                   build/gds/unit_array.gds (layout/unit_array.py),
 #                   build/seq/sequencer.vvp (the RTL for d_cosim, Icarus) and
 #                   build/seq/sequencer_cells.spice (Yosys onto sg13g2_stdcell, on the
-#                   kit cells' transistor netlists)
+#                   kit cells' transistor netlists) and build/trasink_core_split.spice
+#                   (benches/gen_core_split.py: the core with a VDD pin for each block)
 #   make gmid       rebuild the gm/ID tables and plots under gmid/
 #   make layout     build/gds/unit_array.gds (layout/unit_array.py, with the kit's nmos PCell
 #                   run in $PYTHON_EXE) and doc/unit_array_layout.png
@@ -24,6 +25,10 @@
 #                   the real-number model's DNL and INL over 1,000 mismatch samples at each
 #                   corner, bit currents from each sample's block deck, outside CI; writes
 #                   doc/model_yield.md (MODEL_YIELD_JOBS parallel runs, 6 unless given)
+#   make linearity_full
+#                   the transistor sweep (bench linearity_sweep) at 10 mismatch samples and the
+#                   three corners, outside CI; writes doc/linearity_full.md
+#                   (LINEARITY_FULL_JOBS parallel runs, 6 unless given)
 #
 # Tools: python3 with numpy, gdstk and klayout (matplotlib for the plots, pytest for the
 # tests), $PYTHON_EXE with klayout (the kit's PCells), ngspice 45, iverilog 13, yosys, and
@@ -32,12 +37,16 @@
 PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all netlists gmid layout rules demo plots crossings period model_yield test check clean
+.PHONY: all netlists gmid layout rules demo plots crossings period model_yield linearity_full test check clean
 all: netlists seq build/gds/unit_array.gds
 
 include rtl/seq.mk
 
-netlists: build/unit_array.check build/pulse_train.check
+netlists: build/unit_array.check build/pulse_train.check build/trasink_core_split.spice
+
+# the core with each block's VDD on a pin of its own, for the pd bench's shares
+build/trasink_core_split.spice: benches/gen_core_split.py spice/trasink_core.spice
+	mkdir -p build && $(PYTHON) $^ > $@.tmp && mv $@.tmp $@
 
 # a committed generated file must equal its generator's output
 check_generated = mkdir -p build && $(PYTHON) $(1) > build/$(notdir $(2)) && \
@@ -85,7 +94,7 @@ crossings: all
 
 # signoff sim puts tc after the deck's own .param line, and the last definition holds
 period: all
-	signoff sim benches/crossings/crossings.toml linearity --corner fast_hot,ff_1v08_85c \
+	signoff sim benches/crossings/crossings.toml linearity_sweep --corner fast_hot,ff_1v08_85c \
 	    --samples 2 --at tc=2u,4u --out build/period
 	$(PYTHON) doc/period.py build/period > build/period/table.md
 
@@ -107,6 +116,20 @@ model_yield: all
 	$(PYTHON) benches/model_yield/model_yield.py report $(MODEL_YIELD_DIR) \
 	    $(MODEL_YIELD_SAMPLES) > $(MODEL_YIELD_DIR)/model_yield.md
 	cp $(MODEL_YIELD_DIR)/model_yield.md doc/model_yield.md
+
+LINEARITY_FULL_JOBS ?= 6
+LINEARITY_FULL_SAMPLES = 10
+LINEARITY_FULL_CORNERS = typical,slow_cold,fast_hot
+LINEARITY_FULL_DIR = build/linearity_full
+LINEARITY_FULL_SIM = signoff sim signoff/trasink.toml linearity_sweep \
+    --corner $(LINEARITY_FULL_CORNERS) --samples $(LINEARITY_FULL_SAMPLES) \
+    -j $(LINEARITY_FULL_JOBS) --out $(LINEARITY_FULL_DIR)
+
+# A failed run is listed as failed in the record, so the runs' exit code does not stop make.
+linearity_full: all
+	-$(LINEARITY_FULL_SIM)
+	$(PYTHON) doc/linearity_full.py $(LINEARITY_FULL_DIR) --corners $(LINEARITY_FULL_CORNERS) \
+	    --samples $(LINEARITY_FULL_SAMPLES) --command "$(strip $(LINEARITY_FULL_SIM))"
 
 test:
 	PYTHONPATH=tools $(PYTHON) -m pytest -q tests

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""The model bench, run by signoff as a command bench from the project root with SIGNOFF_DIR,
-SIGNOFF_HEADER and SIGNOFF_NETLIST set; exits non-zero when a simulation or a check fails."""
+"""The model bench (no argument) and the linearity bench (argument linearity), run by signoff as
+command benches from the project root with SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set;
+exit non-zero when a simulation or a check fails."""
 
 import os
 import re
@@ -150,11 +151,17 @@ def run_model(params, folder, load, vvp=None):
     return read_sweep(table)
 
 
-def main():
-    folder = env("SIGNOFF_DIR")
-    seed = os.environ.get("SIGNOFF_SEED", "").strip()
-    mismatch = seed not in ("", "none", "0")
+def array_view():
+    """Whether the unit array in the netlist is the extracted layout or the schematic."""
+    with open(env("SIGNOFF_NETLIST")) as stream:
+        netlist = stream.read()
+    with open(os.path.join(ROOT, "spice", "unit_array.spice")) as stream:
+        schematic = stream.read()
+    return "schematic" if schematic.strip() in netlist else "extracted"
 
+
+def model_linearity(folder):
+    """The block runs of this corner and sample, then the model's 256-code sweep."""
     blocks = printed(simulate("blocks", "benches/model/blocks.sp", folder), BLOCK_FIGURES, "blocks")
     codes = printed(simulate("codes", "benches/model/codes.sp", folder), CODE_FIGURES, "codes")
     simulate("load", "benches/model/load.sp", folder)
@@ -172,7 +179,12 @@ def main():
     print(f"r_sum_ohm = {params['r_sum']:.6g}")
     for k in range(8):
         print(f"bit{k}_lsb = {params[f'i{k}'] / LSB:.6g}")
-    model = linearity(run_model(params, folder, load))
+    return linearity(run_model(params, folder, load))
+
+
+def model_bench(folder, mismatch):
+    model = model_linearity(folder)
+    print(f"model figures: model, block runs of the {array_view()} array")
     print(f"dnl_model_lsb = {model.dnl_lsb:.6g}")
     print(f"inl_model_lsb = {model.inl_lsb:.6g}")
     print(f"fs_model_ua = {model.fs * 1e6:.6g}")
@@ -183,8 +195,9 @@ def main():
     simulate("sweep", "benches/linearity.sp", folder)
     gates(os.path.join(folder, "gates.txt"), expect=range(256))
     transistors = linearity(read_sweep(os.path.join(folder, "lin.txt")))
-    print(f"dnl_lsb = {transistors.dnl_lsb:.6g}")
-    print(f"inl_lsb = {transistors.inl_lsb:.6g}")
+    print(f"transistor figures: linearity deck, 256 codes on the {array_view()} array")
+    print(f"dnl_transistors_lsb = {transistors.dnl_lsb:.6g}")
+    print(f"inl_transistors_lsb = {transistors.inl_lsb:.6g}")
     print(f"inl_agreement_lsb = {np.max(np.abs(model.inl - transistors.inl)):.6g}")
     print(f"dnl_agreement_lsb = {np.max(np.abs(model.dnl - transistors.dnl)):.6g}")
     np.savetxt(os.path.join(folder, "inl.txt"),
@@ -192,9 +205,31 @@ def main():
                header="code inl_transistors_lsb inl_model_lsb", fmt="%.6g")
 
 
+def linearity_bench(folder):
+    model = model_linearity(folder)
+    print(f"linearity figures: model, block runs of the {array_view()} array, no transistor sweep")
+    print(f"dnl_lsb = {model.dnl_lsb:.6g}")
+    print(f"dnl_code = {model.dnl_code}")
+    print(f"inl_lsb = {model.inl_lsb:.6g}")
+    print(f"inl_code = {model.inl_code}")
+    print(f"fs_ua = {model.fs * 1e6:.6g}")
+
+
+def main(argv):
+    folder = env("SIGNOFF_DIR")
+    seed = os.environ.get("SIGNOFF_SEED", "").strip()
+    if argv == ["linearity"]:
+        linearity_bench(folder)
+    elif not argv:
+        model_bench(folder, mismatch=seed not in ("", "none", "0"))
+    else:
+        raise BenchError(f"unknown arguments {' '.join(argv)}: give none, or linearity")
+
+
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (BenchError, MeasurementError, OSError) as error:
-        print(f"model bench: {error}", file=sys.stderr)
+        bench = "linearity" if sys.argv[1:] == ["linearity"] else "model"
+        print(f"{bench} bench: {error}", file=sys.stderr)
         sys.exit(1)

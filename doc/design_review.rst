@@ -6,7 +6,14 @@ the second review (R2-1), and those of the third (R3-1 to R3-10, found on the fi
 and R3-11 to R3-14, found by a reading of the revised plan by a reviewer given only the
 specification and that plan, by hand calculation without simulation), each with the failing case in short, its
 severity, the fix in this circuit (or the reason for none) and the bench, test or run
-that covers it. "Bench" means ``signoff sim signoff/trasink.toml BENCH`` and the same
+that covers it. R4-1 to R4-17 are the review of the signed-off macro with its runs; a row
+reads "open" until the change that fixes it is built. R5-1 to R5-14 are a reading of the
+first power-down revision (R5: longer PMOS in the latches, ctrl_buf and the headers, the
+clock stopped ahead of the clock gate) and R5b-1 to R5b-10 of the second (R5b: cuts in the
+output stage's return and keep-alive), each by a reviewer given only the specification and
+the revised plan, working concrete cases by hand. R5b was simulated in the working tree
+before its reading; the reading found R5b-1, which was fixed before anything was committed.
+"Bench" means ``signoff sim signoff/trasink.toml BENCH`` and the same
 bench inside ``signoff run signoff/trasink.toml``; figures are on the pending list or in
 the README's table with their corner and run.
 
@@ -181,3 +188,153 @@ the README's table with their corner and run.
      - row 6
      - Already covered: the kit clock gate sg13g2_lgcp_1 is the only cell on the free-running clock and is closed in power-down (DR-3); the revised plan had left it out.
      - pd bench; seq_pd bench (0.345 uA at fast_hot)
+   * - R4-1
+     - No netlist or model at the macro's pins: no ``.subckt`` with CLK and RDY, every bench closes the output loop with ``vgc vgc`` and wires the sequencer itself, and the model's ports are the sequencer's outputs.
+     - high
+     - Open.
+     - open
+   * - R4-2
+     - The wake-up row passes a macro that wakes to the wrong code: a trace that settles at I(0) reads t_wake 1.52 us, one that settles at code 1 reads 1.56 us; t_rdy is measured and used by nothing.
+     - high, row 5
+     - Open.
+     - open
+   * - R4-3
+     - The supply bench's code check cannot tell 127 from 128: latches that never reload read 0.765 LSB against a 10 LSB tolerance and pass.
+     - medium, row 7
+     - Open.
+     - open
+   * - R4-4
+     - The dump amplifier's loop (OTA, vdump, replica follower, rs) and the gate-line diode's loop (MC, the level shift, the diode units) are feedback loops whose stability no bench shows.
+     - medium-high
+     - Open.
+     - open
+   * - R4-5
+     - The fault msb_127_units patches the layout script, so it is a layout fault; the specification asks two circuit faults, one of which moves a figure of the model.
+     - medium
+     - Open.
+     - open
+   * - R4-6
+     - lub.py counts a p+ tie without contacts as a tie (the middle tie row with its 169 contacts removed reads 0 violations), and exits clean when it finds no N+ area.
+     - high, layout check
+     - Open.
+     - open
+   * - R4-7
+     - No check guards the common-centroid placement: pairs mirrored about one axis only pass LVS and every row, and move the MSB's centroid 1.27 um (0.03 LSB at the 127 to 128 step for 1 mV/100 um).
+     - moderate
+     - Open.
+     - open
+   * - R4-8
+     - The 1 MHz ripple reaches the output through VG (66 uV at slow_cold): XMRS1 takes 160 to 184 mV, not 10 mV, leaving MRC1 89 mV above vdsat; vbc carries 242 uV after its filter, whose resistor is 99 kOhm, not 200 kOhm; at 10 MHz SUM moves 1.83 mV and IOUT's own capacitance adds most of the rest.
+     - high, row 3
+     - Open.
+     - open
+   * - R4-9
+     - pd_current reads 0.973 uA at fast_hot at one latched code without mismatch, and up to 0.99994 uA over 5 mismatch samples: the sequencer about 0.35 uA (0.11 the clock gate's clock input), the latches 0.29 (every PMOS at L = 0.13 um), the dump header 0.063.
+     - high, row 6
+     - Revisions R5 and R5b (below): the latches' and ctrl_buf's PMOS and the headers at L = 0.25 um, the dump header 40/0.25 um, the clock stopped by a kit AND gate ahead of the clock gate in power-down, cuts in the keep-alive and the return. The pd bench prints each block's share on its own supply branch at codes 0 and 255 (the core typed out with a VDD pin for each block by benches/gen_core_split.py), and the own row pd_current_mismatch holds 10 mismatch samples at fast_hot.
+     - pd bench (rows pd_current, pd_current_iref, every corner), pd_mismatch bench (row pd_current_mismatch, 10 samples at fast_hot), ``make crossings``
+   * - R4-10
+     - The 80 kOhm level shift falls with temperature (0.21 V at fast_hot, where MC needs most; 0.27 V at slow_cold), and XMLSC, commented off, carries 0.2 uA at fast_hot.
+     - medium
+     - Open.
+     - open
+   * - R4-11
+     - The OTAs sit outside their commented operating points: the main OTA's output cascode 3 mV above vdsat at fast_hot, code 0 (the cause of SUM - VX = 2.15 mV); the dump instance's folding sinks 5 to 13 mV above vdsat at slow_cold; the PMOS mirror loads 40 to 65 mV into triode in both.
+     - medium
+     - Open.
+     - open
+   * - R4-12
+     - XCF (82 x 82 um) is over the kit's largest MIM device (MIM.g, 5625 um2).
+     - low
+     - Open.
+     - open
+   * - R4-13
+     - Comments that the numbers contradict: XRBC's 200 kOhm, XMPC's VSD of 0.24 V (0.182 V at slow_cold), the README's estimated 1 pF on the gate line, XMLSC "off".
+     - low
+     - Open.
+     - open
+   * - R4-14
+     - The README reads as a design log, and the datasheet as a sign-off report without an electrical-characteristics or timing table; both link a folder that the macro's user does not have; the bias table is from a netlist with 16 dummies.
+     - medium
+     - Open.
+     - open
+   * - R4-15
+     - The transposed-code-bit test swaps the rows of codes 127 and 128, not a bit; latch_hold runs at typical only in CI; the DRC groups not run (antenna, density) and the capacitance-only extraction stand in the README but not in signoff/pending.
+     - low
+     - Open.
+     - open
+   * - R4-16
+     - The model's time constants are built in (tau 10 ns, tau_wake 0.2 us) and the sequencer's bench runs on them, so its current checks cannot fail.
+     - medium
+     - Open.
+     - open
+   * - R4-17
+     - CI costs 287.7 CPU-minutes and 2454 s on 8 cores; on a 2-core machine that is at least 144 minutes, and a CI run past 120 minutes does not land.
+     - high, every landing
+     - The locked rows dnl and inl take their figures from the real-number model with each sample's block runs on the extracted array (the specification's check for records too long for CI); the model bench keeps its 9 transistor sweeps, whose own DNL and INL are held by the own rows dnl_transistors and inl_transistors, and the model's DNL agreement by dnl_agreement; ``make linearity_full`` runs the 30 transistor sweeps outside CI.
+     - ``.ci/run`` on a clean clone (CPU-minutes as it prints them, README); doc/linearity_full.md
+   * - R5-1
+     - The revision's estimate of the latches' power-down share (about 90 nA at fast_hot) holds only if every leaking PMOS is lengthened; the keepers and the drivers stay at L = 0.13 um, so the share stays near 150 nA.
+     - high
+     - Accepted: the pd bench reads the latches at 150 nA (code 0) and 125 nA (code 255) at fast_hot; the cuts of R5b in the output stage's return and keep-alive bring the total under the 0.7 uA target without the keepers.
+     - pd bench (its per-block shares at codes 0 and 255)
+   * - R5-2
+     - At slow_cold the longer PMOS of the transmission gates may lose the write against a static keeper.
+     - high
+     - No static keeper: the keepers are clocked through TG2 and TG4 and open while the latch is written, so the write does not fight them.
+     - latch bench (row latch_hold, 3 samples at each corner)
+   * - R5-3
+     - With the clock stopped by an AND gate on PD, a release while CLK is high passes a shortened first pulse, so EN_BIAS comes 0.5 to 2 clock periods after the release, not at a fixed count.
+     - medium
+     - The shortened pulse can only clock the synchroniser's first flop (every other flop has D = Q at the reset code); the README states 0.5 to 2 periods.
+     - seqbench (releases at eight phases of CLK, prints the EN_BIAS delay in periods); seq_try (RTL against cells)
+   * - R5-4
+     - The power-down row over mismatch may be run without the sequencer, which carries a third of the current.
+     - medium
+     - Not so: benches/pd_mismatch.sp holds the synthesised sequencer with its clock running. The row keeps the specification's 1 uA; 0.7 uA is the design target.
+     - pd_mismatch bench (row pd_current_mismatch, 10 samples at fast_hot)
+   * - R5-5
+     - The plan's 1.4 nA/um for the PMOS off-current at fast_hot disagrees with the kit: a single device reads 4.24 nA/um at L = 0.13 um.
+     - low
+     - The revision was sized on single-device runs at fast_hot (0.67 nA/um at L = 0.25 um); the plan's figure is not used.
+     - pd bench (shares)
+   * - R5-6
+     - The dump header's gate capacitance at 40/0.25 um with 8 fingers is 90 to 115 fF, not the 60 fF the revision assumed, so the header opens more slowly at wake-up.
+     - low
+     - The header's gate is EN_BIAS's complement, so it opens about 1.6 us ahead of RDY.
+     - wakeup bench (rows wakeup, every corner)
+   * - R5-7
+     - A planted fault on the clock gate could be masked by the clock stop.
+     - low
+     - Not applicable: the planted logic fault (rel_clamp_early) acts on the decode, behind both.
+     - fault rel_clamp_early
+   * - R5-8 to R5-13
+     - Cases worked through in the reading that found no fault; their working is not kept here.
+     - none
+     - None needed.
+     - the benches of the rows they touch, in the clean-clone run
+   * - R5-14
+     - The new mismatch row adds runs to a CI already over its budget.
+     - medium
+     - pd_mismatch is one macro at code 0 over four clock periods, about 4 CPU-minutes for its 10 samples, counted in CI's printed CPU time.
+     - ``.ci/run`` (CPU-minutes as it prints them)
+   * - R5b-1
+     - A PMOS in series with the output stage's return, opened by EN, leaves the return's cascode too little headroom at slow_cold: the return starves and the code error at code 0 grows.
+     - high
+     - The cut is an NMOS (XMRNS, 1/0.13 um, gate EN) between the return's sink and its cascode, where it drops a few mV; I(0) 0.526 uA at slow_cold.
+     - function bench (every corner), psrr bench
+   * - R5b-2
+     - The same starved return moves the ripple path of row 3.
+     - high
+     - As R5b-1.
+     - psrr bench (row psrr_1mhz, every corner)
+   * - R5b-3 to R5b-8, R5b-10
+     - Cases worked through in the reading that found no fault; their working is not kept here.
+     - none
+     - None needed.
+     - the benches of the rows they touch, in the clean-clone run
+   * - R5b-9
+     - The mismatch row was defined twice, once for the core alone and once for the macro.
+     - low
+     - One row: the macro with its sequencer at code 0, the higher of codes 0 and 255 in the pd bench.
+     - pd_mismatch bench

@@ -13,7 +13,7 @@ LIMIT_LSB = 0.02
 
 
 def run_folder(run, corner, tc, sample):
-    folder = run / "spec" / "linearity" / f"{corner}_tc_{tc}_sample_{sample}"
+    folder = run / "spec" / "linearity_sweep" / f"{corner}_tc_{tc}_sample_{sample}"
     if not (folder / "lin.txt").exists():
         sys.exit(f"period: {folder / 'lin.txt'} is missing")
     return folder
@@ -33,7 +33,7 @@ def figures(folder):
 def main():
     run = Path(sys.argv[1] if len(sys.argv) > 1 else "build/period")
     samples = sorted({int(m.group(1)) for m in
-                      (re.search(r"_sample_(\d+)$", p.name) for p in (run / "spec" / "linearity").iterdir())
+                      (re.search(r"_sample_(\d+)$", p.name) for p in (run / "spec" / "linearity_sweep").iterdir())
                       if m})
     if not samples:
         sys.exit(f"period: no runs in {run}")

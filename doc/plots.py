@@ -2,9 +2,9 @@
 
     python3 doc/plots.py build/signoff/trasink
 
-doc/linearity_typical.png: DNL and INL against code, every measured mismatch sample of the
-linearity bench at the typical corner, from each run's lin.txt (trameas.linearity, endpoint
-fit). doc/function_typical.png: the function bench's code-to-current table at typical.
+doc/linearity_typical.png: DNL and INL against code, the transistor sweeps of the model
+bench's mismatch samples at the typical corner, from each run's lin.txt (trameas.linearity,
+endpoint fit). doc/function_typical.png: the function bench's code-to-current table at typical.
 doc/model_inl.png: INL of the transistors and of the real-number model, the model bench's
 mismatch samples at typical (inl.txt). doc/settling.png and doc/wakeup.png: the output
 current of the settling and wakeup benches at the three corners. doc/ripple.png: the output
@@ -39,12 +39,12 @@ def save(fig, axes, name, which="major"):
 
 def linearity_plot(folder):
     # a run that stopped early leaves a partial table, so only runs with a figure are drawn
-    runs = sorted((folder / "spec" / "linearity").glob("typical_sample_*/lin.txt"),
+    runs = sorted((folder / "spec" / "model").glob("typical_sample_*/lin.txt"),
                   key=lambda p: int(p.parent.name.rsplit("_", 1)[1]))
-    runs = [p for p in runs if (p.parent / "post.log").exists()
-            and "dnl_lsb = " in (p.parent / "post.log").read_text()]
+    runs = [p for p in runs if (p.parent / "command.log").exists()
+            and "dnl_transistors_lsb = " in (p.parent / "command.log").read_text()]
     if not runs:
-        raise SystemExit(f"plots: no measured linearity runs at typical under {folder}")
+        raise SystemExit(f"plots: no measured transistor sweeps at typical under {folder}")
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
     for path in runs:
         result = linearity.linearity(linearity.read_sweep(path))
@@ -54,7 +54,8 @@ def linearity_plot(folder):
     top.set_ylabel("DNL (LSB)")
     bottom.set_ylabel("INL (LSB)")
     bottom.set_xlabel("code")
-    top.set_title(f"trasink linearity, typical, {len(runs)} mismatch samples (schematic)",
+    top.set_title(f"trasink linearity, typical, {len(runs)} mismatch samples "
+                  "(transistors, extracted array)",
                   fontsize=9)
     save(fig, (top, bottom), "linearity_typical.png")
 

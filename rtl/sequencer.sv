@@ -44,6 +44,7 @@ module sequencer (
     endfunction
 
     logic       rst_n;
+    logic       clk_run;
     logic       gate;
     logic       gclk;
     logic       sync1;
@@ -55,13 +56,19 @@ module sequencer (
     assign rst_n = ~pd;
     assign gate  = ~(pd | rdy);
 
+    // clock stop
+    // This AND gate is the only cell on the free-running clk, so in power-down the clock
+    // stops at its input and nothing behind it toggles. It takes the flops' own reset, so a
+    // release while clk is high can only shorten the first pulse of clk_run.
+    sg13g2_and2_1 u_clk_stop (.X(clk_run), .A(clk), .B(rst_n));
+
     // clock gate
-    // This is the only cell on the free-running clk, to keep the power-down current low.
     // The synchroniser runs on the gated clock: a release inside the gate latch's setup
-    // window can only shorten the first pulse, and at that edge only sync1 changes.
+    // window can only shorten the first pulse, and at that edge only sync1 changes, because
+    // the count's next state while run = 0 is its reset code.
     sg13g2_lgcp_1 u_cg (
         .GCLK (gclk),
-        .CLK  (clk),
+        .CLK  (clk_run),
         .GATE (gate)
     );
 

@@ -44,7 +44,7 @@ XCBCP vbcp vdd cap_cmim w=20u l=20u
 XRX1 vxa xa vss rppd w=0.5u l=28.8u b=0                    $ 15 kohm x 2 ua = 30 mv
 XMX1 xa xa vss vss sg13_lv_nmos w=1.9u l=10u ng=1          $ 2 ua: twice the unit density, unit l
 XMX2 x2d vxa vx_set vss sg13_lv_nmos w=76u l=10u ng=8      $ 2 ua: 1/20 of the unit density, weak inversion
-XMX2H x2d enb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1       $ pd header: the follower leaked 0.35 ua at fast_hot
+XMX2H x2d enb vdd vdd sg13_lv_pmos w=4u l=0.25u ng=1       $ pd header: the follower leaked 0.35 ua at fast_hot
 
 * vbc: nmos cascode gate, filtered
 * vbc sets the reference leg's drain, VX and the return's drain, so what ripple vx_set
@@ -59,14 +59,14 @@ XCBC vbc vss cap_cmim w=51.6u l=51.6u                      $ 4 pf
 * The dump amplifier (an ota instance in trasink_core) drives vdump so that rs sits at VX.
 * The replica's drain is at VDD through a header of the dump header's density, so its VDS
 * and DIBL are those of a dump switch.
-XMRH rh enb vdd vdd sg13_lv_pmos w=1.25u l=0.13u ng=1      $ 12.5/200 of the dump header
+XMRH rh enb vdd vdd sg13_lv_pmos w=2.5u l=0.25u ng=1       $ 12.5/200 of the dump header
 XMRS rh vdump rs vss sg13_lv_nmos w=6.4u l=0.13u ng=1      $ 12.5 ua: one finger of the msb dump switch
 XCDP vdump vss cap_cmim w=57.7u l=57.7u                    $ 5 pf: the dump drivers' gate charge
 
 * vddf: filtered vdd for the output-side switch gates
 * XRF and XCF put the corner at 0.2 MHz once awake. While PARK is high XMPFB shorts XRF,
 * so vddf is at VDD long before the bits leave the dump side.
-XMPF vfh enb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1        $ pd header
+XMPF vfh enb vdd vdd sg13_lv_pmos w=2u l=0.25u ng=1        $ pd header, l = 0.25 um for leakage
 XRF vfh vddf vss rppd w=0.5u l=154u b=0                    $ 80 kohm
 XMPFB vddf parkb vfh vdd sg13_lv_pmos w=2u l=0.13u ng=1    $ bypass while parked
 XCF vddf vss cap_cmim w=82u l=82u                          $ 10 pf

@@ -38,7 +38,7 @@ XMLSC vgd vgd vg vss sg13_lv_nmos w=0.5u l=1u ng=1         $ off at the 0.25 v s
 
 * boost leg for wake-up
 XMPB pb vpg vdd vdd sg13_lv_pmos w=168u l=1u ng=24         $ 2 x mp2: 38 ua straight into vg
-XMPBS vg boostb pb vdd sg13_lv_pmos w=4u l=0.13u ng=1
+XMPBS vg boostb pb vdd sg13_lv_pmos w=4u l=0.25u ng=1      $ l = 0.25 um: 9 na less at fast_hot in power-down
 
 * power-down
 XMPD1 vpg en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1

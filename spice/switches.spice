@@ -3,7 +3,7 @@
 * dump-side header
 * Power-down opens the header, because off dump switches with their drains on VDD feed the
 * unit drains and the off units leak it to VSS.
-XMH vdh enb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4     $ ~20 mv at 200 ua (hand estimate), dump drains need vx + vdsat
+XMH vdh enb vdd vdd sg13_lv_pmos w=40u l=0.25u ng=8     $ ~20 mv at 200 ua (hand estimate); l = 0.25 um: 27 na off at fast_hot
 
 * output side
 * The bodies are at VSS, with no isolated well. The replica in bias_gen sees the same body effect.

@@ -139,6 +139,8 @@ module seqbench;
     // failures
     int  failures;
     int  checks;
+    real bias_shortest = 1e9;
+    real bias_longest  = 0.0;
     real wake_shortest = 1e9;
     real wake_longest  = 0.0;
     real error_largest = 0.0;
@@ -319,6 +321,10 @@ module seqbench;
         i_mid = model.static_current(MID_SCALE, V_IOUT);
         check(rdy === 1'b1,
               $sformatf("%s: rdy not high %0.1f us after pd fell", run, WAKE_LIMIT / 1000.0));
+        if (rose_at[EN_BIAS] >= 0.0) begin
+            bias_shortest = min(bias_shortest, rose_at[EN_BIAS] - released_at);
+            bias_longest  = max(bias_longest, rose_at[EN_BIAS] - released_at);
+        end
         if (rdy === 1'b1) begin
             wake_shortest = min(wake_shortest, rose_at[RDY] - released_at);
             wake_longest  = max(wake_longest, rose_at[RDY] - released_at);
@@ -427,23 +433,33 @@ module seqbench;
         check(outs === PD_LEVELS, $sformatf("outputs %b in power-down, %b expected", outs, PD_LEVELS));
         check(iout == model.i_pd, "iout not at its power-down level before the first release");
 
-        // wake-ups, pd released at four phases of clk
-        for (int phase = 0; phase < 4; phase++) begin
-            after_edge = 10.0 + 30.0 * phase;
+        // wake-ups, pd released at eight phases of clk, four with clk high and four with it
+        // low; a release while clk is high may pass a shortened first pulse through the
+        // clock stop, which then counts as gated-clock edge 1
+        for (int phase = 0; phase < 8; phase++) begin
+            after_edge = 10.0 + 15.0 * phase;
             run = $sformatf("wake-up %0.0f ns after a clk edge", after_edge);
             wake_up(after_edge, run);
             enter_pd(run);
         end
 
-        // pd at every count, with clk high and with clk low, then a whole wake-up
+        // pd at every count, with clk high and with clk low, then a whole wake-up. The low
+        // case waits for clk's fall, not a fixed time: edge 1 may be the shortened pulse at
+        // the release, 75 ns ahead of the next clk edge.
         for (int edge_index = 1; edge_index <= LAST_EDGE + 1; edge_index++)
             for (int phase = 0; phase < 2; phase++) begin
                 after_edge = (phase == 0) ? 30.0 : 90.0;
                 if (edge_index <= LAST_EDGE) begin
-                    run = $sformatf("pd %0.0f ns after gated-clock edge %0d", after_edge, edge_index);
+                    if (phase == 0)
+                        run = $sformatf("pd 30 ns after gated-clock edge %0d", edge_index);
+                    else
+                        run = $sformatf("pd 30 ns after the clk fall that follows gated-clock edge %0d",
+                                        edge_index);
                     release_pd(50.0);
                     wait_edges(edge_index, run);
-                    #(after_edge);
+                    if (phase == 1)
+                        @(negedge clk);
+                    #30;
                     check_sequence(edge_index, run);
                 end else begin
                     run = $sformatf("pd %0.0f ns after a clk edge once rdy is high", after_edge);
@@ -476,6 +492,8 @@ module seqbench;
                 enter_pd(run);
             end
 
+        $display("seqbench: en_bias %0.2f to %0.2f clk periods after pd fell",
+                 bias_shortest / PERIOD, bias_longest / PERIOD);
         $display("seqbench: rdy %0.4f to %0.4f us after pd fell, iout at rdy within %0.4f LSB of its settled value",
                  wake_shortest / 1000.0, wake_longest / 1000.0, error_largest / LSB);
         $display("seqbench: %0d checks, %0d missed", checks, failures);

@@ -3,9 +3,10 @@
 # Environment: SEQ_LIB (Liberty file), SEQ_RTL (SystemVerilog source),
 #              SEQ_OUT (output folder).
 #
-#  * read_liberty -lib: every kit cell is a blackbox, so sg13g2_lgcp_1, which
-#    the RTL instantiates by hand on the clk port, stays exactly as written:
-#    it is never flattened, replaced or optimised away.
+#  * read_liberty -lib: every kit cell is a blackbox, so the clock stop
+#    (sg13g2_and2_1) and the clock gate (sg13g2_lgcp_1), which the RTL
+#    instantiates by hand on the clock, stay exactly as written: they are never
+#    flattened, replaced or optimised away.
 #  * dfflibmap maps every flop onto sg13g2_dfrbp_1 (asynchronous, active-low
 #    RESET_B); the kit's other sequential cells are excluded with -dont_use.
 #  * abc maps the logic on the typical Liberty corner. Decap, fill, antenna
@@ -50,12 +51,20 @@ opt_clean -purge
 yosys rename -enumerate -pattern g% t:*
 yosys rename -enumerate -pattern n% w:*
 
-# The clock gate must still be there, exactly once, and so must the
-# hand-instantiated output decode cells (they make the outputs glitch-free).
+# The clock gate must still be there, exactly once, and so must the clock stop
+# and the hand-instantiated output decode cells (they make the outputs
+# glitch-free).
 select -assert-count 1 t:sg13g2_lgcp_1
-foreach inst {u_cg u_boost u_rel_n u_rel u_park u_rdy} {
+foreach inst {u_clk_stop u_cg u_boost u_rel_n u_rel u_park u_rdy} {
     select -assert-count 1 c:$inst
 }
+select -assert-count 1 c:u_clk_stop t:sg13g2_and2_1 %i
+select -assert-count 1 c:u_cg t:sg13g2_lgcp_1 %i
+
+# The clock stop's enable must be one inverter of pd, on the same net as every
+# flop's reset, so that abc has not rebuilt it from other logic.
+select -assert-count 1 w:pd {%co:+[A]} t:sg13g2_inv_1 %i {%co:+[Y]} {%co:+[B]} c:u_clk_stop %i
+select -assert-none t:sg13g2_dfrbp_1 c:u_clk_stop {%ci:+[B]} c:u_clk_stop %d {%co:+[RESET_B]} %d
 # Nothing but kit cells.
 select -assert-none t:$*
 

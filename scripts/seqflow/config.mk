@@ -12,7 +12,7 @@ export SYNTH_HDL_FRONTEND = slang
 export CORNERS           = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 
-# clock gate and clk left as instantiated
+# clock stop, clock gate and their clock nets left as instantiated
 export POST_PDN_TCL = $(SEQFLOW_DIR)/keep_clock_gate.tcl
 
 # floorplan

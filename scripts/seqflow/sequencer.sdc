@@ -17,7 +17,14 @@ set_input_delay -clock clk -min 0.0 [get_ports pd]
 set_output_delay -clock clk -max $io_budget [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 
-# pd is asynchronous. Its release reaches the flops and the gate latch while the
-# clock gate is closed, and at the first gated edge only the synchroniser's first
-# flop changes, so no hold or removal check from pd is real.
+# pd is asynchronous. While it is high clk_run and gclk are held low, and at the
+# first gated edge after its release only the synchroniser's first flop changes,
+# so no hold or removal check from pd is real.
 set_false_path -hold -from [get_ports pd]
+
+# pd stops clk at u_clk_stop at any phase by design, so no clock gating check
+# is inferred there. Synthesis reads this file with an SDC reader that has no
+# such command; OpenSTA, which times the routed layout, has it.
+if {[info commands set_disable_inferred_clock_gating] ne ""} {
+  set_disable_inferred_clock_gating [get_cells u_clk_stop]
+}

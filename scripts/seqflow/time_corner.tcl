@@ -14,29 +14,46 @@ foreach lib $::env(SEQFLOW_LIBS) {
 }
 read_db $results/6_final.odb
 
-# clock gate alone on clk
+# clock stop alone on clk, clock gate alone behind it
 set block [ord::get_db_block]
-set gates {}
+set gates 0
 foreach inst [$block getInsts] {
   if {[[$inst getMaster] getName] eq "sg13g2_lgcp_1"} {
-    lappend gates $inst
+    incr gates
   }
 }
-if {[llength $gates] != 1} {
-  fail "the routed netlist holds [llength $gates] sg13g2_lgcp_1 instead of u_cg alone"
+foreach {name master} {u_clk_stop sg13g2_and2_1 u_cg sg13g2_lgcp_1} {
+  set inst [$block findInst $name]
+  if {$inst eq "NULL" || [[$inst getMaster] getName] ne $master} {
+    fail "$name ($master) is missing from the routed netlist"
+  }
 }
-set gate_clk "[[lindex $gates 0] getName]/CLK"
+if {$gates != 1} {
+  fail "the routed netlist holds $gates sg13g2_lgcp_1 instead of u_cg alone"
+}
+
+proc pins_on {net} {
+  set pins {}
+  foreach iterm [$net getITerms] {
+    lappend pins "[[$iterm getInst] getName]/[[$iterm getMTerm] getName]"
+  }
+  return [lsort $pins]
+}
+
 set port [$block findBTerm clk]
 if {$port eq "NULL" || [$port getNet] eq "NULL"} {
   fail "the routed netlist has no clk port"
 }
-set net [$port getNet]
-set loads {}
-foreach iterm [$net getITerms] {
-  lappend loads "[[$iterm getInst] getName]/[[$iterm getMTerm] getName]"
+set clk_net [$port getNet]
+if {[pins_on $clk_net] ne {u_clk_stop/A} || [llength [$clk_net getBTerms]] != 1} {
+  fail "clk drives [join [pins_on $clk_net] {, }] instead of u_clk_stop/A alone"
 }
-if {$loads ne [list $gate_clk] || [llength [$net getBTerms]] != 1} {
-  fail "clk drives [join $loads {, }] instead of $gate_clk alone"
+set run_net [[[$block findInst u_clk_stop] findITerm X] getNet]
+if {$run_net eq "NULL"} {
+  fail "u_clk_stop/X drives nothing"
+}
+if {[pins_on $run_net] ne {u_cg/CLK u_clk_stop/X} || [llength [$run_net getBTerms]] != 0} {
+  fail "[$run_net getName] reaches [join [pins_on $run_net] {, }] instead of u_cg/CLK alone"
 }
 
 # constraints and parasitics

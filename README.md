@@ -68,18 +68,19 @@ The sequencer (rtl/sequencer.sv) releases the bias, the output loop and the clam
 the 8 MHz clock after PD falls. Its state is six flops: a two-flop synchroniser of the release
 and a 4-bit count whose successive codes differ in one bit. Every output is one flop output or
 one kit gate that reads each count bit once, so an output cannot glitch while the count
-steps. The kit's clock gate sg13g2_lgcp_1 is the only cell on the free-running clock, and the
-flops, the synchroniser included, run on the gated clock. In power-down every flop is reset
-and the gate is closed, so no flop sees a clock edge and the sequencer draws leakage and the
-gate's own input switching only. benches/seq_pd.sp measures the synthesised netlist alone in
-power-down with the clock running: 0.102 uA at typical, of which 0.005 uA is leakage
-(`signoff sim signoff/trasink.toml seq_pd --corner typical`, schematic of the kit cells).
-`make seq_pd` runs it at fast_hot.
+steps. A kit AND gate (sg13g2_and2_1, u_clk_stop) of the clock and the flops' reset is the
+only cell on the free-running clock; behind it the kit's clock gate sg13g2_lgcp_1 is the only
+cell on the stopped clock, and the flops, the synchroniser included, run on the gated clock.
+In power-down every flop is reset, the clock stops at the AND gate's input and the gate is
+closed, so nothing behind the AND gate switches and the sequencer draws leakage only.
+benches/seq_pd.sp measures the synthesised netlist alone in power-down with the clock
+running: 0.238 uA at fast_hot, of which 0.0004 uA follows the clock
+(`make seq_pd`, schematic of the kit cells).
 
 | port | dir | function |
 |---|---|---|
 | clk | in | 8 MHz clock, free-running, also in power-down |
-| pd | in | 1 = power-down, asynchronous: resets every flop and closes the clock gate |
+| pd | in | 1 = power-down, asynchronous: resets every flop, stops the clock and closes the clock gate |
 | en_bias | out | bias generator on |
 | boost | out | fast-start boost of the bias |
 | en_loop | out | output regulation loop on |
@@ -88,8 +89,11 @@ power-down with the clock running: 0.102 uA at typical, of which 0.005 uA is lea
 | rdy | out | 1 once the sequence has ended |
 
 In power-down en_bias, boost, en_loop, rel_clamp and rdy are 0 and park is 1. After the
-release the synchroniser's second flop (run) rises at the second rising clk edge, which is
-count 0. Every later gated-clock edge is one count of 125 ns.
+release the synchroniser's second flop (run) rises at the second gated-clock edge, which is
+count 0. A release while clk is high passes the rest of that high phase through the AND
+gate as a shortened first pulse; it may clock the synchroniser's first flop or not (every
+other flop holds its reset code there), so it counts as the first edge or not at all. Every
+later gated-clock edge is one count of 125 ns.
 
 | count | time after count 0 | event |
 |---|---|---|
@@ -100,8 +104,9 @@ count 0. Every later gated-clock edge is one count of 125 ns.
 | 11 | 1.375 us | park off |
 | 13 | 1.625 us | rdy on, the count stops and the clock gate closes |
 
-en_bias therefore rises 1 to 2 clock periods after the release and rdy 13 periods after
-en_bias. In benches/seq_try.sp (`signoff sim signoff/trasink.toml seq_try --corner typical`,
+en_bias therefore rises 0.5 to 2 clock periods after the release and rdy 13 periods after
+en_bias; the sequencer's Icarus bench releases PD at eight phases of clk and reads 0.56 to
+1.44 periods (`make seqbench`, RTL). In benches/seq_try.sp (`signoff sim signoff/trasink.toml seq_try --corner typical`,
 the RTL through d_cosim against the synthesised netlist on the kit cells' transistors) PD is
 released at 0.5 us, en_bias rises at 0.688 us and rdy at 2.313 us, and the two agree within
 0.25 ns on every edge.

@@ -412,3 +412,67 @@ says otherwise. The entries after "Second circuit" belong to the circuit of this
 - Fix: the codes deck pulls IOUT down in 50 mV steps at code 0 and the model carries that pin
   current against the pin voltage; the model bench solves the pin voltage on the load's own
   curve (benches/model/load.sp). Agreement 0.020 LSB at fast_hot, 0.011 at typical.
+
+## Power-down current 0.973 uA at fast_hot, above it over mismatch (pd bench)
+- Failed: pd_current read 0.973 uA at fast_hot against 1 uA at the nominal draw, and 0.979 to
+  0.99994 uA over 5 mismatch samples run by hand; the design target of 30 % margin was missed
+  by far, and the row held at the nominal draw only.
+- Cause: the pd bench with each block on its own supply branch (benches/pd.sp on the core
+  typed out by benches/gen_core_split.py) gave the shares at fast_hot: sequencer 349 nA (113
+  of it the clock gate's input switching with the clock running), latches 292 nA (every PMOS
+  at L = 0.13 um, where a single device leaks 4.24 nA/um at fast_hot against 0.67 nA/um at
+  L = 0.25 um), the dump header 63 nA, IOUT 61 nA, the two OTAs 53 nA each (gate tunnelling
+  of their input pairs), the rest under 40 nA each.
+- Fix: revisions R5 and R5b (doc/design_review.rst): the latches' PMOS but the keepers and
+  drivers, ctrl_buf's PMOS, the bias and reference headers at L = 0.25 um; the dump header
+  40/0.25 um with 8 fingers; a kit AND gate stops the clock ahead of the clock gate in
+  power-down; NMOS cuts in the output stage's keep-alive and return. pd_current 0.600 uA at
+  fast_hot and pd_current_mismatch 0.599 to 0.615 uA over 10 samples (pd and pd_mismatch
+  benches, fast_hot). The OTAs' 106 nA of gate tunnelling is left; their input pairs are
+  resized with their operating points (R4-11).
+
+## The output stage's return starved at slow_cold by a PMOS cut (out_stage, R5b-1)
+- Failed: the first form of R5b put a PMOS switch, opened by EN, in series with the return's
+  PMOS leg. The reading of the revised plan (R5b-1, R5b-2) worked the slow_cold case by hand:
+  the switch's drop leaves the return's cascode without headroom, the return falls off and
+  I(0) and the 1 MHz ripple path move. It was found by that reading, not by a bench.
+- Cause: the switch sat in the return's leg with the least headroom, which is least at
+  slow_cold, where the PMOS's VT is highest.
+- Fix: the cut is an NMOS (XMRNS, 1/0.13 um, gate EN) between the return's NMOS sink and its
+  cascode, where it drops a few mV. The function bench reads I(0) 0.526 uA at slow_cold.
+
+## The pd deck's operating point failed with three macros (benches/pd.sp)
+- Failed: the pd deck with three macros (codes 0 and 255 on the split core, and the macro
+  with IREF connected) stopped before its transient: the operating point did not converge
+  with the default KLU solver.
+- Cause: not traced further; the same deck converges with ngspice's sparse solver.
+- Fix: `option sparse` in that deck's control block only.
+
+## CI over its budget (R4-17)
+- Failed: 287.7 CPU-minutes in the clean-clone run of cce51e5, 2454 s on 8 cores, against a
+  budget of 150 CPU-minutes. Seven earlier attempts (above) could not make one 256-code
+  transistor sweep cheaper than about 6 CPU-minutes, and CI held 39 of them.
+- Cause: the locked rows dnl and inl took their figures from 30 transistor sweeps.
+- Fix: the linearity bench is a command bench that takes dnl and inl from the real-number
+  model with each sample's block runs on the extracted array (the specification's check for
+  records too long for CI); the model bench keeps its 9 sweeps, held by the own rows
+  dnl_transistors, inl_transistors and dnl_agreement; `make linearity_full` runs the 30
+  sweeps outside CI into doc/linearity_full.md.
+
+## The sequencer's bench missed 5 checks after the clock stop (rtl/tb/seqbench.sv)
+- Failed: with the kit AND gate stopping the clock ahead of the clock gate, `make seqbench`
+  missed 5 checks in the case "pd 90 ns after gated-clock edge 1": 2 edges counted where 1 was
+  expected, en_bias and boost one edge early.
+- Cause: the bench, not the sequencer. A release while clk is high passes the rest of the high
+  phase as a shortened first pulse, which counts as gated-clock edge 1; the next clk edge then
+  comes 75 ns later, inside the bench's fixed 90 ns wait.
+- Fix: the case with clk low waits for clk's fall after the edge, then 30 ns; the wake-ups
+  release PD at eight phases of clk and the bench prints en_bias's delay (0.56 to 1.44 periods).
+
+## The sequencer flow stopped on a clock-gating command (scripts/seqflow/sequencer.sdc)
+- Failed: the flow's synthesis step read the constraints and stopped on
+  `set_disable_clock_gating_check` (invalid command name).
+- Cause: the synthesis step reads the SDC with a reader that knows fewer commands than
+  OpenSTA; OpenSTA has set_disable_inferred_clock_gating, not the other name.
+- Fix: `set_disable_inferred_clock_gating [get_cells u_clk_stop]`, run only where the command
+  exists; the routed layout meets setup and hold at both corners with 0 route violations.

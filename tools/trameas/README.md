@@ -22,8 +22,8 @@ without a unit gets it at the end (`crossings_fs`).
 
 | command | input columns | prints | used by |
 |---|---|---|---|
-| linearity | code, current | dnl_lsb, dnl_code, inl_lsb, inl_code, fs_ua, offset_ua, lsb_ua | linearity |
-| gates | code, go0..go7, gd0..gd7, vddf, vdump | gate_codes, gate_faults | linearity, loop |
+| linearity | code, current | dnl_lsb, dnl_code, inl_lsb, inl_code, fs_ua, offset_ua, lsb_ua | linearity_sweep, model, linearity |
+| gates | code, go0..go7, gd0..gd7, vddf, vdump | gate_codes, gate_faults | linearity_sweep, model, loop |
 | settling | time, current [, event] | t_settle_ns, final_ua, step_ua | settling |
 | wakeup | time, current [, event] | t_wake_us, final_ua | wakeup |
 | ripple | time, current | ripple_lsb, fundamental_lsb, drift_lsb, mean_ua, ripple_periods | psrr |
