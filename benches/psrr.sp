@@ -18,7 +18,7 @@ XBST stb sstb vdrv 0 sg13g2_buf_1
 Xdac vdd 0 iref iout dd dd dd dd dd dd dd dd stb pd en_bias boost en_loop rel_clamp park vgc vgc trasink_core
 
 .control
-option klu
+option sparse
 save vout#branch
 set wr_singlescale
 set wr_vecnames

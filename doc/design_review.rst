@@ -13,6 +13,10 @@ clock stopped ahead of the clock gate) and R5b-1 to R5b-10 of the second (R5b: c
 output stage's return and keep-alive), each by a reviewer given only the specification and
 the revised plan, working concrete cases by hand. R5b was simulated in the working tree
 before its reading; the reading found R5b-1, which was fixed before anything was committed.
+R5c-1 to R5c-9 are the same reading, by hand calculation only, of the third revision's first
+form (R5c: the keep-alive's cut moved to its sink's source at 8/0.13 um, the return's cut
+still between its sink and cascode); the fix of R5c-1, the return's cut matched at its own
+sink's source, was built after the reading.
 "Bench" means ``signoff sim signoff/trasink.toml BENCH`` and the same
 bench inside ``signoff run signoff/trasink.toml``; figures are on the pending list or in
 the README's table with their corner and run.
@@ -321,7 +325,7 @@ the README's table with their corner and run.
    * - R5b-1
      - A PMOS in series with the output stage's return, opened by EN, leaves the return's cascode too little headroom at slow_cold: the return starves and the code error at code 0 grows.
      - high
-     - The cut is an NMOS (XMRNS, 1/0.13 um, gate EN) between the return's sink and its cascode, where it drops a few mV; I(0) 0.526 uA at slow_cold.
+     - The cut is an NMOS (XMRNS, gate EN) on the return's NMOS side: first between the sink and its cascode (1/0.13 um), then at the sink's source, matched to the keep-alive's cut (R5c).
      - function bench (every corner), psrr bench
    * - R5b-2
      - The same starved return moves the ripple path of row 3.
@@ -338,3 +342,48 @@ the README's table with their corner and run.
      - low
      - One row: the macro with its sequencer at code 0, the higher of codes 0 and 255 in the pd bench.
      - pd_mismatch bench
+   * - R5c-1
+     - With the cut at the keep-alive sink's source only, the cut's drop (about 1 mV) degenerates the keep-alive but not the return, so the 0.5 uA the load carries at code 0 falls to 0.36 to 0.43 uA across the corners (hand estimate).
+     - low
+     - The return's cut is matched to the keep-alive's: XMRNS 8/0.13 um at XMRN's source, so both sinks lose the same share.
+     - function bench (code 0, every corner); psrr bench
+   * - R5c-2
+     - EN's 20 mV of supply ripple changes the cut's resistance and so the keep-alive's current: about 5 nA (0.006 LSB) at slow_cold at 8/0.13 um, 40 nA at 1/0.13 um (hand estimate, consistent with the 0.018 LSB measured).
+     - holds
+     - With the matched return cut the two paths enter IOUT with opposite signs.
+     - psrr bench (row psrr_1mhz: 0.186, 0.228 and 0.156 LSB at typical, slow_cold, fast_hot)
+   * - R5c-3
+     - At 10 MHz XMKAS's gate capacitance (about 15 fF) injects EN's ripple into ka, which its 80 to 140 Ohm to VSS turns into under 0.3 nA.
+     - holds
+     - None needed.
+     - psrr bench (psrr_10mhz, printed)
+   * - R5c-4
+     - In the earlier placement XMRNS between sink and cascode had 0.12 to 0.18 V of overdrive at slow_cold, so r3 moved 2 to 4 mV; its path to IOUT was 0.1 to 1.3 nA.
+     - holds
+     - Superseded by the placement at the source.
+     - psrr bench
+   * - R5c-5
+     - XMRN's headroom at ss, 1.08 V, 85 C with a cut above it: 80 to 110 mV above vdsat, of which the cut took 22 mV; not shown at slow_cold.
+     - low
+     - With the cut at the source, XMRN keeps its whole VDS and its source rises about 1 mV. The devices' operating-point margins are design targets (signoff/pending, target_margins).
+     - bias bench (schematic)
+   * - R5c-6
+     - Power-down leakage through each cut: the 8 um cuts' stacks leak about 0.6 nA each at fast_hot (hand estimate).
+     - holds
+     - None needed.
+     - pd bench (0.607 uA), pd_mismatch bench (0.606 to 0.623 uA over 10 samples)
+   * - R5c-7
+     - At wake-up EN rises about 1 us before REL_CLAMP, so both cuts conduct before the loop starts and neither starves SUM or the return.
+     - holds
+     - None needed.
+     - wakeup bench (every corner)
+   * - R5c-8
+     - The jumps seen with KLU at a 10 ns step are 5 to 10 times the margin left at slow_cold; a 10 ns step samples 10 MHz only ten times a period.
+     - medium
+     - The psrr deck uses the sparse solver; its slow_cold run with a 1 ns step (0.5 ns at 10 MHz) reads 0.2283 and 0.3166 LSB against 0.2284 and 0.3175 at the deck's steps, and the 1.5 to 3 us window before the ripple moves less than 0.01 LSB at every corner.
+     - psrr bench; doc/failures.md
+   * - R5c-9
+     - The return draws 17.8 uA from VDD (diode and mirror), against the plan's 10 uA line for the keep-alive return.
+     - low
+     - The plan's budget line is the plan's; row 7 keeps its margin.
+     - supply bench (row supply_current)

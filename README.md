@@ -59,7 +59,7 @@ blocks are described below and reviewed in doc/design_review.rst (R3-11 to R3-14
 | switches | per bit an output-side triode switch (gate at vddf) and a dump-side follower (gate at vdump), width by weight; the dump drains reach VDD through a header opened in power-down |
 | latch_driver | master-slave latch on STB and the two switch-gate drivers; PARK forces the dump side, PD both gates to VSS |
 | ota | PMOS-input folded cascode (gm ~150 uS, output floor ~0.28 V, slew ~6 V/us on VGC); a second instance at 2/5 of the current drives vdump from the replica |
-| out_stage | output cascode (W = 100 um, L = 1 um), 1.5 pF on VGC, clamp, 9.4 uA keep-alive at SUM, 8.9 uA weak-inversion return into IOUT |
+| out_stage | output cascode (W = 100 um, L = 1 um), 1.5 pF on VGC, clamp, 9.4 uA keep-alive at SUM, 8.9 uA weak-inversion return into IOUT, both sinks cut at their sources in power-down |
 | sequencer | rtl/sequencer.sv, see below |
 
 ## Wake-up sequencer

@@ -426,9 +426,9 @@ says otherwise. The entries after "Second circuit" belong to the circuit of this
 - Fix: revisions R5 and R5b (doc/design_review.rst): the latches' PMOS but the keepers and
   drivers, ctrl_buf's PMOS, the bias and reference headers at L = 0.25 um; the dump header
   40/0.25 um with 8 fingers; a kit AND gate stops the clock ahead of the clock gate in
-  power-down; NMOS cuts in the output stage's keep-alive and return. pd_current 0.600 uA at
-  fast_hot and pd_current_mismatch 0.599 to 0.615 uA over 10 samples (pd and pd_mismatch
-  benches, fast_hot). The OTAs' 106 nA of gate tunnelling is left; their input pairs are
+  power-down; NMOS cuts at the sources of the output stage's keep-alive and return sinks.
+  pd_current 0.607 uA at fast_hot and pd_current_mismatch 0.606 to 0.623 uA over 10 samples
+  (pd and pd_mismatch benches, fast_hot). The OTAs' 106 nA of gate tunnelling is left; their input pairs are
   resized with their operating points (R4-11).
 
 ## The output stage's return starved at slow_cold by a PMOS cut (out_stage, R5b-1)
@@ -438,8 +438,9 @@ says otherwise. The entries after "Second circuit" belong to the circuit of this
   I(0) and the 1 MHz ripple path move. It was found by that reading, not by a bench.
 - Cause: the switch sat in the return's leg with the least headroom, which is least at
   slow_cold, where the PMOS's VT is highest.
-- Fix: the cut is an NMOS (XMRNS, 1/0.13 um, gate EN) between the return's NMOS sink and its
-  cascode, where it drops a few mV. The function bench reads I(0) 0.526 uA at slow_cold.
+- Fix: the cut is an NMOS (XMRNS, gate EN) on the NMOS side of the return, first between
+  the sink and its cascode (1/0.13 um, 22 mV at ss, 1.08 V, 85 C), then at the sink's source
+  (8/0.13 um, R5c, below), matched to the keep-alive's cut.
 
 ## The pd deck's operating point failed with three macros (benches/pd.sp)
 - Failed: the pd deck with three macros (codes 0 and 255 on the split core, and the macro
@@ -476,3 +477,25 @@ says otherwise. The entries after "Second circuit" belong to the circuit of this
   OpenSTA; OpenSTA has set_disable_inferred_clock_gating, not the other name.
 - Fix: `set_disable_inferred_clock_gating [get_cells u_clk_stop]`, run only where the command
   exists; the routed layout meets setup and hold at both corners with 0 route violations.
+
+## Row 3 read 0.443 LSB at a crossing: KLU's wandering solution (benches/psrr.sp)
+- Failed: with both cuts of R5b in out_stage, `make crossings` read psrr_1mhz 0.443 LSB at
+  ss, 1.08 V, 85 C (4 of 5 crossings over 0.25), and the psrr bench on the extracted array
+  0.474 LSB at typical and 0.259 at slow_cold, while the fitted 1 MHz component stayed at
+  0.20 to 0.24 LSB. IOUT jumped by 0.1 to 0.2 LSB at irregular instants, before the ripple
+  started as well. With the keep-alive cut moved, the typical run stopped with "timestep too
+  small" at the strobe edge.
+- Cause: numerical. The deck's run printed at ss, 1.08 V, 85 C with KLU and its 10 ns
+  maximum step let the return's diode node r2 wander by 2 mV (0.307 uA peak to peak in IOUT
+  between 1 and 2 us); the same deck with a 2 ns step, or with ngspice's sparse solver at
+  10 ns, gave 0.033 uA. Either cut alone did not show it. The function, settling, loop,
+  wakeup and supply benches read the same figures at typical with either solver (within
+  2e-6 relative).
+- Fix: the psrr deck uses the sparse solver, which also ran its typical corner in 59 CPU-s
+  against KLU's 148 to the failure. A 1 ns step (0.5 ns at 10 MHz) reads the same figures
+  at slow_cold within 0.001 LSB (0.2283 and 0.3166 against 0.2284 and 0.3175). The
+  keep-alive cut moved to the sink's source, where at 1/0.13 um its drop carried EN's
+  ripple into the keep-alive (0.249 LSB at slow_cold); at 8/0.13 um, with the return's cut
+  matched to it at the return sink's source (R5c), row 3 reads 0.186, 0.228 and 0.156 LSB
+  at typical, slow_cold and fast_hot, and the 1.5 to 3 us window before the ripple moves
+  less than 0.01 LSB.
