@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""Writes doc/crossings.md from a `make crossings` run folder (default build/crossings)."""
+"""Writes the tables of doc/crossings.md from the folders of `make crossings`.
+
+    crossings.py [RUN [BIAS_RUN]]    default build/crossings and build/crossings_bias
+"""
 import csv
 import re
 import sys
@@ -23,8 +26,8 @@ MARGINS = ["margin_unit7_code255_v", "margin_mc_code0_v", "margin_mp2_code0_v",
            "sum_vx_code255_mv", "iout_code255_ua"]
 
 
-def bias_figures(run, corner):
-    log = run / "spec" / "bias" / corner / "run.log"
+def bias_figures(bias_run, corner):
+    log = bias_run / "spec" / "bias" / corner / "run.log"
     if not log.exists():
         sys.exit(f"crossings: {log} is missing")
     figures = dict(re.findall(r"^(\w+) = (\S+)$", log.read_text(), flags=re.M))
@@ -36,6 +39,7 @@ def bias_figures(run, corner):
 
 def main():
     run = Path(sys.argv[1] if len(sys.argv) > 1 else "build/crossings")
+    bias_run = Path(sys.argv[2] if len(sys.argv) > 2 else "build/crossings_bias")
     values = {}
     with open(run / "spec" / "values.csv") as f:
         for row in csv.DictReader(f):
@@ -52,7 +56,7 @@ def main():
     lines.append("")
     lines.append("| bias bench figure | " + " | ".join(LABELS[c] for c in CORNERS) + " |")
     lines.append("|---|" + "---|" * len(CORNERS))
-    figures = {c: bias_figures(run, c) for c in CORNERS}
+    figures = {c: bias_figures(bias_run, c) for c in CORNERS}
     for name in MARGINS:
         lines.append(f"| {name} | " + " | ".join(f"{float(figures[c][name]):.3g}" for c in CORNERS) + " |")
     print("\n".join(lines))

@@ -360,7 +360,7 @@ On a fresh machine these two commands do all the set-up and run the work:
                   # and signoff/unit_array.toml, whole
 
 `make crossings` runs the short benches at the crossings (outside CI, about 40 CPU-minutes);
-`python3 doc/crossings.py > table` writes the tables of doc/crossings.md from its folder.
+`python3 doc/crossings.py > table` writes the tables of doc/crossings.md from its two folders.
 `make period` runs linearity at fast_hot and at ff, 1.08 V, 85 C at two code periods (outside
 CI, about 40 CPU-minutes) and writes the table of doc/period.md into build/period/table.md.
 `make layout` draws the array and its plot. `make model_yield` runs the model's DNL and INL
