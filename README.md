@@ -310,8 +310,8 @@ group drawn with 127 units) fails model_dnl (1.0 LSB), and rel_clamp_early (the 
 rel_clamp's gate swapped) fails sequencer_bench (208 failures). The bias bench reads the
 operating points of named unit
 devices, which the extraction renumbers, so it runs on the schematic (`signoff sim
-signoff/trasink.toml bias --corner typical,slow_cold,fast_hot --schematic`). Its last run,
-on this circuit while the array's netlist still had 16 dummies, gave:
+signoff/trasink.toml bias --corner typical,slow_cold,fast_hot --schematic`). Its run on
+commit e729205 gave:
 
 | figure | typical | slow_cold | fast_hot | target |
 |---|---|---|---|---|
@@ -320,9 +320,9 @@ on this circuit while the array's netlist still had 16 dummies, gave:
 | MC VDS - vdsat (V) | 0.198 | 0.315 | 0.060 | >= 0.1 |
 | 1:1 PMOS stage VSD - vdsat (V) | 0.080 | 0.073 | 0.084 | >= 0.1 |
 | output cascode VDS - vdsat at code 255 (V) | 0.217 | 0.084 | 0.350 | |
-| SUM - VX at code 0 / 255 (mV) | 0.84 / -0.12 | -0.86 / -2.13 | 2.15 / 1.14 | +-1 |
-| dumped drains from VX at code 0 (mV) | +0.8 to +6.5 | -5.9 to -2.0 | +4.8 to +16.3 | +-10 |
-| full scale (uA) | 199.98 | 198.39 | 203.11 | |
+| SUM - VX at code 0 / 255 (mV) | 0.84 / -0.12 | -0.85 / -2.13 | 2.15 / 1.14 | +-1 |
+| dumped drains from VX at code 0 (mV) | +0.8 to +6.6 | -5.9 to -2.0 | +4.8 to +16.3 | +-10 |
+| full scale (uA) | 199.97 | 198.38 | 203.01 | |
 
 doc/crossings.md holds the same benches at the five crossings (`make crossings`): every row
 is met there, the output cascode has -5 mV at ss, 1.08 V, 85 C, and the 10 MHz stretch row
