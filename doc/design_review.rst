@@ -236,7 +236,7 @@ the README's table with their corner and run.
      - pd_current reads 0.973 uA at fast_hot at one latched code without mismatch, and up to 0.99994 uA over 5 mismatch samples: the sequencer about 0.35 uA (0.11 the clock gate's clock input), the latches 0.29 (every PMOS at L = 0.13 um), the dump header 0.063.
      - high, row 6
      - Revisions R5 and R5b (below): the latches' and ctrl_buf's PMOS and the headers at L = 0.25 um, the dump header 40/0.25 um, the clock stopped by a kit AND gate ahead of the clock gate in power-down, cuts in the keep-alive and the return. The pd bench prints each block's share on its own supply branch at codes 0 and 255 (the core typed out with a VDD pin for each block by benches/gen_core_split.py), and the own row pd_current_mismatch holds 10 mismatch samples at fast_hot.
-     - pd bench (rows pd_current, pd_current_iref, every corner), pd_mismatch bench (row pd_current_mismatch, 10 samples at fast_hot), ``make crossings``
+     - pd bench (rows pd_current, pd_current_iref, every corner: 0.607 uA at fast_hot), pd_mismatch bench (row pd_current_mismatch, 10 samples at fast_hot: 0.606 to 0.623 uA), both in the clean-clone run of e729205; ``make crossings`` on that circuit (at most 0.607 uA at 85 C, doc/crossings.md)
    * - R4-10
      - The 80 kOhm level shift falls with temperature (0.21 V at fast_hot, where MC needs most; 0.27 V at slow_cold), and XMLSC, commented off, carries 0.2 uA at fast_hot.
      - medium
@@ -276,7 +276,7 @@ the README's table with their corner and run.
      - CI costs 287.7 CPU-minutes and 2454 s on 8 cores; on a 2-core machine that is at least 144 minutes, and a CI run past 120 minutes does not land.
      - high, every landing
      - The locked rows dnl and inl take their figures from the real-number model with each sample's block runs on the extracted array (the specification's check for records too long for CI); the model bench keeps its 9 transistor sweeps, whose own DNL and INL are held by the own rows dnl_transistors and inl_transistors, and the model's DNL agreement by dnl_agreement; ``make linearity_full`` runs the 30 transistor sweeps outside CI.
-     - ``.ci/run`` on a clean clone (CPU-minutes as it prints them, README); doc/linearity_full.md
+     - ``.ci/run`` on a clean clone of e729205: 119.5 CPU-minutes and 1160 s on 8 cores as it prints them, SIGNOFF PASS on both configurations; doc/linearity_full.md
    * - R5-1
      - The revision's estimate of the latches' power-down share (about 90 nA at fast_hot) holds only if every leaking PMOS is lengthened; the keepers and the drivers stay at L = 0.13 um, so the share stays near 150 nA.
      - high

@@ -59,9 +59,10 @@ currents then fall to the power-down row's figure. The latches stay powered: a c
 in power-down is the one the output takes at wake-up (the wakeup bench loads its code there).
 
 **Wake-up.** When PD falls, the sequencer counts the gated 8 MHz clock: the bias starts
-with a boost, the loop is enabled, the output clamp is released, the bits leave the dump
-side, and RDY rises 13 counts after the bias came on (about 1.8 us after the release at
-8 MHz). The output is within 0.5 LSB of its settled value within the wake-up row's time.
+with a boost 0.5 to 2 clock periods after the release, the loop is enabled, the output clamp
+is released, the bits leave the dump side, and RDY rises 13 counts after the bias came on
+(1.70 to 1.81 us after the release at 8 MHz in the sequencer's Icarus bench, which releases
+PD at eight phases of CLK). The output is within 0.5 LSB of its settled value within the wake-up row's time.
 
 | count | event |
 |---|---|
@@ -74,44 +75,55 @@ side, and RDY rises 13 counts after the bias came on (about 1.8 us after the rel
 
 ## Specification and results
 
-The limits are those of ../shared/specification.md; the figures come from the clean-clone
-run of `.ci/run` on commit 6c2f69c (`signoff run signoff/trasink.toml`, whole, which ended
-SIGNOFF PASS). In every transistor row the unit array is its drawn layout's extraction
-(capacitance only) and every other block its schematic with estimated wire loads, so signoff
-labels the rows "on the schematic". The sequencer is its RTL through d_cosim in the function
-and wakeup benches and its synthesised kit-cell transistors in the pd and supply benches. The
-latch_hold row simulates the eight latch bits with their switches, the bias generator and the
-dump amplifier on lumped unit devices (schematic). Rows with mismatch give the worst of their
+The limits are those of the specification; the figures come from the clean-clone run of
+`.ci/run` on commit e729205 (`signoff run signoff/trasink.toml`, whole, which ended SIGNOFF
+PASS). In every transistor row the unit array is its drawn layout's extraction (capacitance
+only) and every other block its schematic with estimated wire loads, so signoff labels the
+rows "on the schematic". dnl and inl come from the real-number model with each sample's
+block runs on the extracted array (model, block runs of the extracted array); the
+transistors' own sweeps of samples 1 to 3 are the rows dnl_transistors and inl_transistors.
+The sequencer is its RTL through d_cosim in the function and wakeup benches and its
+synthesised kit-cell transistors in the pd, pd_mismatch and supply benches. The latch_hold
+row simulates the eight latch bits with their switches, the bias generator and the dump
+amplifier on lumped unit devices (schematic). Rows with mismatch give the worst of their
 samples. The margin is the worst corner's distance from the limit as a share of it.
 
 | row | limit | typical | slow_cold | fast_hot | margin |
 |---|---|---|---|---|---|
-| dnl, 10 samples | <= 0.7 LSB | 0.360 | 0.400 | 0.315 | 43 % |
-| inl, 10 samples | <= 1.0 LSB | 0.290 | 0.304 | 0.362 | 64 % |
-| psrr_1mhz | <= 0.25 LSB | 0.187 | 0.231 | 0.157 | 7 % |
+| dnl, 10 samples (model, block runs of the extracted array) | <= 0.7 LSB | 0.366 | 0.414 | 0.317 | 41 % |
+| inl, 10 samples (model, block runs of the extracted array) | <= 1.0 LSB | 0.285 | 0.296 | 0.358 | 64 % |
+| psrr_1mhz | <= 0.25 LSB | 0.186 | 0.228 | 0.156 | 9 % |
 | psrr_10mhz (stretch, gates nothing) | <= 0.25 LSB | 0.275 | 0.317 | 0.247 | missed |
-| settling, code 0 to 255 | <= 300 ns | 49.6 | 51.1 | 48.7 | 83 % |
-| wakeup, mid-scale | <= 3 us | 1.73 | 1.72 | 2.03 | 32 % |
-| pd_current | <= 1 uA | 0.129 | 0.089 | 0.973 | 3 % |
-| supply_current | <= 400 uA | 303.7 | | | 24 % |
-| function_typical | <= 5 LSB | 0.80 | | | 84 % |
-| function | <= 10 LSB | 0.80 | 2.07 | 3.96 | 60 % |
+| settling, code 0 to 255 | <= 300 ns | 50.0 | 51.9 | 48.9 | 83 % |
+| wakeup, mid-scale | <= 3 us | 1.73 | 1.73 | 2.02 | 33 % |
+| pd_current | <= 1 uA | 0.029 | 0.004 | 0.607 | 39 % |
+| supply_current | <= 400 uA | 303.9 | | | 24 % |
+| function_typical | <= 5 LSB | 0.79 | | | 84 % |
+| function | <= 10 LSB | 0.79 | 2.08 | 3.83 | 62 % |
 | pm_code0 | >= 45 deg | 70.9 | 72.0 | 69.7 | 55 % |
 | pm_full_scale | >= 45 deg | 73.2 | 74.2 | 72.3 | 61 % |
 | model_agreement, 3 samples | <= 0.2 LSB | 0.011 | 0.020 | 0.020 | 90 % |
 | sequencer_bench | 0 failures | 0 | | | |
 | sequencer_reset | 0 unknown outputs | 0 | | | |
 | flow_setup_slow, flow_setup_fast | >= 0 ns | 74.2, 74.6 | | | |
-| flow_hold_slow, flow_hold_fast | >= 0 ns | 0.447, 0.158 | | | |
+| flow_hold_slow, flow_hold_fast | >= 0 ns | 0.418, 0.146 | | | |
 | flow_route | 0 violations | 0 | | | |
 
-The project adds three rows of its own: pd_current_iref (the power-down current with the
-2 uA reference connected, 0.129, 0.089 and 0.974 uA against 1 uA), latch_hold (0 of 257
-strobes latched wrong with the data moving as STB falls, 3 samples at typical) and model_dnl
-(the model's DNL at typical without mismatch, 0.020 LSB against 0.7). The flow rows come
-from the sequencer routed by the kit's OpenROAD flow and timed at its slow and fast Liberty
-corners with a 5 % derate (the seqflow bench); sequencer_bench and sequencer_reset from the
-Icarus bench of the RTL with the model (the seqbench bench).
+The project adds rows of its own: dnl_transistors and inl_transistors (the transistor
+sweeps' DNL and INL, 3 samples at each corner: worst 0.400 and 0.362 LSB against 0.7 and
+1.0), dnl_agreement (the model's DNL against the sweeps', worst 0.020 LSB against 0.1),
+pd_current_iref (the power-down current with the 2 uA reference connected, 0.029, 0.004 and
+0.582 uA against 1 uA), pd_current_mismatch (the power-down current over 10 mismatch samples
+at fast_hot, 0.606 to 0.623 uA against 1 uA), latch_hold (0 of 257 strobes latched wrong
+with the data moving as STB falls, 3 samples at typical) and model_dnl (the model's DNL at
+typical without mismatch, 0.020 LSB against 0.7). The flow rows come from the sequencer
+routed by the kit's OpenROAD flow and timed at its slow and fast Liberty corners with a 5 %
+derate (the seqflow bench); sequencer_bench and sequencer_reset from the Icarus bench of the
+RTL with the model (the seqbench bench).
+
+In power-down at fast_hot the sequencer's cells leak 240 nA, the eight latches 125 to
+150 nA, each of the two OTAs 53 nA, the IOUT pin 40 nA and every other block under 25 nA
+(pd bench, each block on its own supply branch).
 
 The planted faults are each caught in the same run: the decoupling of the 1:1 PMOS stage's
 gate returned to VSS fails psrr_1mhz, the MSB group drawn with 127 units fails model_dnl
@@ -123,10 +135,12 @@ the model and decks of commit 6c2f69c outside CI, doc/model_yield.md) has its wo
 0.543, 0.623 and 0.473 LSB and its worst INL at 0.376, 0.410 and 0.409 LSB at typical,
 slow_cold and fast_hot, every sample within both limits. Each sample's bit currents come from
 its own block run, and the code-0 current, gain and offset from the corner's nominal run.
+The transistor sweeps of all 30 samples of the dnl and inl rows are in
+doc/linearity_full.md (`make linearity_full`, outside CI).
 
-Design targets that are missed (30 % margin on psrr_1mhz, pd_current and supply_current,
-0.1 V above vdsat, SUM and the dumped drains near VX), the 10 MHz stretch row and CI's cost
-are listed with their causes in signoff/pending.
+Design targets that are missed (30 % margin on psrr_1mhz and supply_current, 0.1 V above
+vdsat, SUM and the dumped drains near VX) and the 10 MHz stretch row are listed with their
+causes in signoff/pending.
 
 ## Real-number model
 
@@ -177,7 +191,7 @@ Written by doc/plots.py from the sign-off folder of the run above (`make plots` 
 build/signoff/trasink). Every curve but the layout is a simulation of the macro with the
 extracted array, and model_inl.png also shows the model.
 
-![DNL and INL, typical, 10 mismatch samples](linearity_typical.png)
+![DNL and INL, typical, transistor sweeps of the extracted array, 3 mismatch samples](linearity_typical.png)
 
 ![output against code, typical](function_typical.png)
 
