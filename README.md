@@ -109,7 +109,7 @@ en_bias; the sequencer's Icarus bench releases PD at eight phases of clk and rea
 1.44 periods (`make seqbench`, RTL). In benches/seq_try.sp (`signoff sim signoff/trasink.toml seq_try --corner typical`,
 the RTL through d_cosim against the synthesised netlist on the kit cells' transistors) PD is
 released at 0.5 us, en_bias rises at 0.688 us and rdy at 2.313 us, and the two agree within
-0.25 ns on every edge.
+0.33 ns on every edge (`make seq_try` on this version's sequencer).
 
 The count runs through the codes below. The decode gates are kit cells instantiated in the
 RTL, so that synthesis keeps them as written. A simulation-only block in rtl/sequencer.sv
@@ -308,9 +308,11 @@ outside it on this version's latches (`signoff sim signoff/trasink.toml latch --
 typical,slow_cold,fast_hot --samples 3`, 0 wrong codes in each of the 9 runs).
 
 dnl's worst figure, 0.414 LSB at slow_cold sample 1, is the model's; the transistors read
-0.400 LSB on the same sample, as in the earlier runs whose dnl row came from the sweeps.
-`make linearity_full` runs the transistor sweep over all 30 samples outside CI and records
-them in doc/linearity_full.md. The linearity deck places the macro ahead of the bench's
+0.400 LSB on the same sample. The transistor sweeps of all 30 samples (`make
+linearity_full`, outside CI, on commit 4054389, whose circuit is e729205's; the tree then
+differed only in the README and the pending list) give a worst DNL of 0.360, 0.400 and
+0.315 LSB and a worst INL of 0.290, 0.303 and 0.362 LSB at typical, slow_cold and fast_hot,
+every sample within both limits (doc/linearity_full.md). The linearity deck places the macro ahead of the bench's
 kit devices, so that the block deck draws the same mismatch. Over 1,000 mismatch samples at
 each corner the model's worst DNL is 0.623 LSB and worst INL 0.410 LSB, at slow_cold, every
 sample within both limits (doc/model_yield.md, run on the model and decks of commit 6c2f69c).

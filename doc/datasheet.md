@@ -135,8 +135,10 @@ the model and decks of commit 6c2f69c outside CI, doc/model_yield.md) has its wo
 0.543, 0.623 and 0.473 LSB and its worst INL at 0.376, 0.410 and 0.409 LSB at typical,
 slow_cold and fast_hot, every sample within both limits. Each sample's bit currents come from
 its own block run, and the code-0 current, gain and offset from the corner's nominal run.
-The transistor sweeps of all 30 samples of the dnl and inl rows are in
-doc/linearity_full.md (`make linearity_full`, outside CI).
+The transistor sweeps of all 30 samples of the dnl and inl rows (`make linearity_full`,
+outside CI, on the circuit of e729205) give a worst DNL of 0.360, 0.400 and 0.315 LSB and a
+worst INL of 0.290, 0.303 and 0.362 LSB at typical, slow_cold and fast_hot, every sample
+within both limits (doc/linearity_full.md).
 
 Design targets that are missed (30 % margin on psrr_1mhz and supply_current, 0.1 V above
 vdsat, SUM and the dumped drains near VX) and the 10 MHz stretch row are listed with their
