@@ -337,7 +337,7 @@ each block's share on its own supply branch (nA, fast_hot, codes 0 and 255):
 
 The sequencer's share is its cells' leakage: its clock stops at an AND gate ahead of the
 clock gate in power-down (0.4 nA follows the clock, `make seq_pd`). The OTAs' shares are gate
-tunnelling of their input pairs. The latches' PMOS but the keepers and drivers, ctrl_buf's
+tunnelling of their PMOS mirror loads (XM7, XM8, 44 um2 of gate each). The latches' PMOS but the keepers and drivers, ctrl_buf's
 PMOS and the headers are at L = 0.25 um, where the kit's PMOS leaks 0.67 nA/um at fast_hot
 against 4.24 nA/um at 0.13 um, and NMOS cuts open the output stage's keep-alive and return
 (doc/failures.md, doc/design_review.rst R4-9 and R5 to R5c).

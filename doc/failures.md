@@ -422,13 +422,13 @@ says otherwise. The entries after "Second circuit" belong to the circuit of this
   of it the clock gate's input switching with the clock running), latches 292 nA (every PMOS
   at L = 0.13 um, where a single device leaks 4.24 nA/um at fast_hot against 0.67 nA/um at
   L = 0.25 um), the dump header 63 nA, IOUT 61 nA, the two OTAs 53 nA each (gate tunnelling
-  of their input pairs), the rest under 40 nA each.
+  of their PMOS mirror loads), the rest under 40 nA each.
 - Fix: revisions R5 and R5b (doc/design_review.rst): the latches' PMOS but the keepers and
   drivers, ctrl_buf's PMOS, the bias and reference headers at L = 0.25 um; the dump header
   40/0.25 um with 8 fingers; a kit AND gate stops the clock ahead of the clock gate in
   power-down; NMOS cuts at the sources of the output stage's keep-alive and return sinks.
   pd_current 0.607 uA at fast_hot and pd_current_mismatch 0.606 to 0.623 uA over 10 samples
-  (pd and pd_mismatch benches, fast_hot). The OTAs' 106 nA of gate tunnelling is left; their input pairs are
+  (pd and pd_mismatch benches, fast_hot). The OTAs' 106 nA of gate tunnelling is left; their mirror loads are
   resized with their operating points (R4-11).
 
 ## The output stage's return starved at slow_cold by a PMOS cut (out_stage, R5b-1)
