@@ -88,7 +88,8 @@ XC vddc 0 irefc ioutc dhi dhi dhi dhi dhi dhi dhi dhi stb pd c_en_bias c_boost c
 .control
 * Sparse 1.3, not KLU: with three macros KLU's operating point failed at the sequencer's flops
 option sparse
-save vdda#branch vddb#branch vddc#branch voua#branch voub#branch vouc#branch v(a_park) v(a_en_bias) v(irefc)
+save vdda#branch vddb#branch vddc#branch voua#branch voub#branch vouc#branch v(irefc)
++ v(a_park) v(a_en_bias) v(b_park) v(b_en_bias) v(c_park) v(c_en_bias)
 + va_seq#branch va_ctl#branch va_ref#branch va_bias#branch va_dump#branch va_sw#branch va_ota#branch va_out#branch
 + va_l0#branch va_l1#branch va_l2#branch va_l3#branch va_l4#branch va_l5#branch va_l6#branch va_l7#branch
 + vb_seq#branch vb_ctl#branch vb_ref#branch vb_bias#branch vb_dump#branch vb_sw#branch vb_ota#branch vb_out#branch
@@ -135,9 +136,13 @@ if unsplit_b_na > 1e-3
   echo "Error: macro b's branches differ from its supply by $&unsplit_b_na nA"
 end
 
-* the sequencer must hold park high and en_bias low all through
-meas tran park_min min v(a_park) from=0.1u to=1.25u
-meas tran enb_max max v(a_en_bias) from=0.1u to=1.25u
+* every sequencer must hold park high and en_bias low all through
+foreach m a b c
+  meas tran park_min_{$m} min v({$m}_park) from=0.1u to=1.25u
+  meas tran enb_max_{$m} max v({$m}_en_bias) from=0.1u to=1.25u
+end
+let park_min = min(park_min_a, min(park_min_b, park_min_c))
+let enb_max = max(enb_max_a, max(enb_max_b, enb_max_c))
 
 * reference pin
 * The IREF pin takes the kept-on input diode's current from the reference, not from VDD.
@@ -146,7 +151,7 @@ let iref_pin_ua = (2u - v(irefc)[length(v(irefc))-1]/50meg)*1e6
 
 let vsup = @vdda[dc]
 if park_min < 0.9*vsup | enb_max > 0.1*vsup
-  echo "Error: the sequencer left power-down: park fell to $&park_min V, en_bias rose to $&enb_max V"
+  echo "Error: a sequencer left power-down: park fell to $&park_min V, en_bias rose to $&enb_max V"
 end
 echo "i_pd_ua = $&i_pd_ua"
 echo "i_pd_code0_ua = $&i_pd_code0_ua"

@@ -320,7 +320,8 @@ sample within both limits (doc/model_yield.md, run on the model and decks of com
 The power-down current is 0.607 uA at fast_hot at the nominal draw and 0.606 to 0.623 uA
 over the 10 mismatch samples of pd_current_mismatch, within the design target of 0.7 uA; at
 the three crossings at 85 C it is at most 0.607 uA (doc/crossings.md). The pd bench gives
-each block's share on its own supply branch (nA, fast_hot, codes 0 and 255):
+each block's share on its own supply branch (nA, fast_hot, codes 0 and 255, clean-clone run
+of e729205, unit array extracted):
 
 | block | code 0 | code 255 |
 |---|---|---|
@@ -339,7 +340,7 @@ The sequencer's share is its cells' leakage: its clock stops at an AND gate ahea
 clock gate in power-down (0.4 nA follows the clock, `make seq_pd`). The OTAs' shares are gate
 tunnelling of their PMOS mirror loads (XM7, XM8, 44 um2 of gate each). The latches' PMOS but the keepers and drivers, ctrl_buf's
 PMOS and the headers are at L = 0.25 um, where the kit's PMOS leaks 0.67 nA/um at fast_hot
-against 4.24 nA/um at 0.13 um, and NMOS cuts open the output stage's keep-alive and return
+against 4.24 nA/um at 0.13 um (single-device DC runs, not kept in the project), and NMOS cuts open the output stage's keep-alive and return
 (doc/failures.md, doc/design_review.rst R4-9 and R5 to R5c).
 
 signoff/unit_array.toml, in the same run, ended SIGNOFF PASS: DRC clean, LVS matched,

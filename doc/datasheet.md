@@ -123,7 +123,7 @@ RTL with the model (the seqbench bench).
 
 In power-down at fast_hot the sequencer's cells leak 240 nA, the eight latches 125 to
 150 nA, each of the two OTAs 53 nA, the IOUT pin 40 nA and every other block under 25 nA
-(pd bench, each block on its own supply branch).
+(pd bench, each block on its own supply branch, in the same run).
 
 The planted faults are each caught in the same run: the decoupling of the 1:1 PMOS stage's
 gate returned to VSS fails psrr_1mhz, the MSB group drawn with 127 units fails model_dnl

@@ -498,4 +498,7 @@ says otherwise. The entries after "Second circuit" belong to the circuit of this
   ripple into the keep-alive (0.249 LSB at slow_cold); at 8/0.13 um, with the return's cut
   matched to it at the return sink's source (R5c), row 3 reads 0.186, 0.228 and 0.156 LSB
   at typical, slow_cold and fast_hot, and the 1.5 to 3 us window before the ripple moves
-  less than 0.01 LSB.
+  less than 0.01 LSB. The cut was moved before the solver was found to be the cause; with
+  the sparse solver its place at the sink's drain would also have served, and the source
+  placement was kept because cuts matched at both sinks' sources keep the keep-alive and the
+  return in step (R5c-1).
