@@ -276,7 +276,7 @@ the README's table with their corner and run.
      - CI costs 287.7 CPU-minutes and 2454 s on 8 cores; on a 2-core machine that is at least 144 minutes, and a CI run past 120 minutes does not land.
      - high, every landing
      - The locked rows dnl and inl take their figures from the real-number model with each sample's block runs on the extracted array (the specification's check for records too long for CI); the model bench keeps its 9 transistor sweeps, whose own DNL and INL are held by the own rows dnl_transistors and inl_transistors, and the model's DNL agreement by dnl_agreement; ``make linearity_full`` runs the 30 transistor sweeps outside CI.
-     - ``.ci/run`` on a clean clone of e729205: 119.5 CPU-minutes and 1160 s on 8 cores as it prints them, SIGNOFF PASS on both configurations (131.3 CPU-minutes and 1337 s on 2e14bf4); doc/linearity_full.md
+     - ``.ci/run`` on a clean clone of e729205: 119.5 CPU-minutes and 1160 s on 8 cores as it prints them, SIGNOFF PASS on both configurations (131.3 CPU-minutes and 1337 s on 2e14bf4, 144.0 and 1492 s on b01487b, the same figures); doc/linearity_full.md
    * - R5-1
      - The revision's estimate of the latches' power-down share (about 90 nA at fast_hot) holds only if every leaking PMOS is lengthened; the keepers and the drivers stay at L = 0.13 um, so the share stays near 150 nA.
      - high

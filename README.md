@@ -419,8 +419,12 @@ test into build/seq/bench.
   and on signoff/unit_array.toml with the layout fault): 1160 s (19 minutes) wall time and
   119.5 CPU-minutes (user plus system of every process it started), as `.ci/run` prints at
   its end, on commit e729205. The same run on commit 2e14bf4 (only the documents and the
-  pending list changed) took 1337 s and 131.3 CPU-minutes and gave every figure the same.
-  The budget is 150 CPU-minutes, so that a 2-core machine finishes in about 70 minutes. The run on commit 9f0438a, whose linearity rows came from 30
+  pending list changed) took 1337 s and 131.3 CPU-minutes, and on commit b01487b (the pd
+  bench checks all three sequencers) 1492 s and 144.0 CPU-minutes; both gave every figure
+  the same. The same work thus printed 119.5 to 144.0 CPU-minutes on this shared machine,
+  whose benches' elapsed times grew by the same 20 % between the runs. The budget is
+  150 CPU-minutes, so the worst of the three keeps 4 %; a 2-core machine finishes it in
+  about 75 minutes. The run on commit 9f0438a, whose linearity rows came from 30
   transistor sweeps, took 2373 s and 281.7 CPU-minutes.
 - The benches of that run, as elapsed time of the one-thread runs from their folders' first
   and last file times (several runs shared the 8 cores, so these are not CPU times): the
