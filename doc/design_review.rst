@@ -6,7 +6,7 @@ the second review (R2-1), and those of the third (R3-1 to R3-10, found on the fi
 and R3-11 to R3-14, found by a reading of the revised plan by a reviewer given only the
 specification and that plan, by hand calculation without simulation), each with the failing case in short, its
 severity, the fix in this circuit (or the reason for none) and the bench, test or run
-that covers it. R4-1 to R4-17 are the review of the signed-off macro with its runs; a row
+that covers it. R4-1 to R4-18 are the review of the signed-off macro with its runs; a row
 reads "open" until the change that fixes it is built. R5-1 to R5-14 are a reading of the
 first power-down revision (R5: longer PMOS in the latches, ctrl_buf and the headers, the
 clock stopped ahead of the clock gate) and R5b-1 to R5b-10 of the second (R5b: cuts in the
@@ -277,6 +277,11 @@ the README's table with their corner and run.
      - high, every landing
      - The locked rows dnl and inl take their figures from the real-number model with each sample's block runs on the extracted array (the specification's check for records too long for CI); the model bench keeps its 9 transistor sweeps, whose own DNL and INL are held by the own rows dnl_transistors and inl_transistors, and the model's DNL agreement by dnl_agreement; ``make linearity_full`` runs the 30 transistor sweeps outside CI.
      - ``.ci/run`` on a clean clone of e729205: 119.5 CPU-minutes and 1160 s on 8 cores as it prints them, SIGNOFF PASS on both configurations (131.3 CPU-minutes and 1337 s on 2e14bf4, 144.0 and 1492 s on b01487b, the same figures); doc/linearity_full.md
+   * - R4-18
+     - Powered up with PD at 0, the sequencer's flops can start where RDY is 1 and the bias stays off.
+     - medium
+     - Documents only: hold PD at 1 while VDD comes up.
+     - datasheet and README Ports tables; no bench
    * - R5-1
      - The revision's estimate of the latches' power-down share (about 90 nA at fast_hot) holds only if every leaking PMOS is lengthened; the keepers and the drivers stay at L = 0.13 um, so the share stays near 150 nA.
      - high

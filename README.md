@@ -30,7 +30,7 @@ blocks are described below and reviewed in doc/design_review.rst (R3-11 to R3-14
 | IOUT | out | output current sink, to the LED driver's diode-connected PMOS |
 | D[7:0] | in | code, CMOS levels |
 | STB | in | rising edge loads D; up to 2 MS/s |
-| PD | in | 1 = power-down, asynchronous |
+| PD | in | 1 = power-down, asynchronous; hold at 1 while VDD comes up |
 | CLK | in | 8 MHz clock for the wake-up sequencer |
 | RDY | out | 1 once the wake-up sequence has ended |
 
@@ -80,7 +80,7 @@ running: 0.238 uA at fast_hot, of which 0.0004 uA follows the clock
 | port | dir | function |
 |---|---|---|
 | clk | in | 8 MHz clock, free-running, also in power-down |
-| pd | in | 1 = power-down, asynchronous: resets every flop, stops the clock and closes the clock gate |
+| pd | in | 1 = power-down, asynchronous: resets every flop, stops the clock and closes the clock gate; hold at 1 while VDD comes up (the flops have no other reset) |
 | en_bias | out | bias generator on |
 | boost | out | fast-start boost of the bias |
 | en_loop | out | output regulation loop on |
@@ -88,9 +88,13 @@ running: 0.238 uA at fast_hot, of which 0.0004 uA follows the clock
 | park | out | 1 = every bit held on the dump side |
 | rdy | out | 1 once the sequence has ended |
 
-In power-down en_bias, boost, en_loop, rel_clamp and rdy are 0 and park is 1. After the
-release the synchroniser's second flop (run) rises at the second gated-clock edge, which is
-count 0. A release while clk is high passes the rest of that high phase through the AND
+In power-down en_bias, boost, en_loop, rel_clamp and rdy are 0 and park is 1. pd is the
+flops' only reset, so PD is held at 1 from power-up until VDD is within its range: powered
+up with PD at 0 the flops can start in a state that holds rdy at 1 with en_bias at 0 and no
+output current, and only a PD pulse clears it.
+
+After the release the synchroniser's second flop (run) rises at the second gated-clock edge,
+which is count 0. A release while clk is high passes the rest of that high phase through the AND
 gate as a shortened first pulse; it may clock the synchroniser's first flop or not (every
 other flop holds its reset code there), so it counts as the first edge or not at all. Every
 later gated-clock edge is one count of 125 ns.

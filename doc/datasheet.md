@@ -40,7 +40,7 @@ routed by the kit's OpenROAD flow.
 | IOUT | output | VDD less the load's VSG | current sink, 0 to 200 uA, into the LED driver's diode-connected PMOS; the plan's headroom budget asks 0.49 V or more at slow_cold |
 | D[7:0] | input | CMOS | code |
 | STB | input | CMOS | a rising edge loads D; up to 2 MS/s |
-| PD | input | CMOS | 1 = power-down, asynchronous |
+| PD | input | CMOS | 1 = power-down, asynchronous; hold at 1 while VDD comes up |
 | CLK | input | CMOS | 8 MHz clock of the wake-up sequencer, may run in power-down |
 | RDY | output | CMOS | 1 once the wake-up sequence has ended |
 
@@ -57,6 +57,9 @@ the settling row's time.
 pair to VSS and resets the sequencer, which stops its own clock. The supply and output
 currents then fall to the power-down row's figure. The latches stay powered: a code loaded
 in power-down is the one the output takes at wake-up (the wakeup bench loads its code there).
+PD must be held at 1 from power-up until VDD is within its range, because the sequencer's
+flops are reset only by PD. Powered up with PD at 0 they can start in a state that holds
+RDY at 1 with the bias off and no output current, and only a PD pulse clears it.
 
 **Wake-up.** When PD falls, the sequencer counts the gated 8 MHz clock: the bias starts
 with a boost 0.5 to 2 clock periods after the release, the loop is enabled, the output clamp
