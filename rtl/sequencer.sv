@@ -65,7 +65,8 @@ module sequencer (
     // clock gate
     // The synchroniser runs on the gated clock: a release inside the gate latch's setup
     // window can only shorten the first pulse, and at that edge only sync1 changes, because
-    // the count's next state while run = 0 is its reset code.
+    // at the reset code with run = 0 the count's next state is the reset code. This holds
+    // only after a power-down, because pd is the flops' only reset.
     sg13g2_lgcp_1 u_cg (
         .GCLK (gclk),
         .CLK  (clk_run),

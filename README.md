@@ -80,7 +80,7 @@ running: 0.238 uA at fast_hot, of which 0.0004 uA follows the clock
 | port | dir | function |
 |---|---|---|
 | clk | in | 8 MHz clock, free-running, also in power-down |
-| pd | in | 1 = power-down, asynchronous: resets every flop, stops the clock and closes the clock gate; hold at 1 while VDD comes up (the flops have no other reset) |
+| pd | in | 1 = power-down, asynchronous: resets every flop, stops the clock and closes the clock gate; hold at 1 while VDD comes up |
 | en_bias | out | bias generator on |
 | boost | out | fast-start boost of the bias |
 | en_loop | out | output regulation loop on |
@@ -88,10 +88,10 @@ running: 0.238 uA at fast_hot, of which 0.0004 uA follows the clock
 | park | out | 1 = every bit held on the dump side |
 | rdy | out | 1 once the sequence has ended |
 
-In power-down en_bias, boost, en_loop, rel_clamp and rdy are 0 and park is 1. pd is the
-flops' only reset, so PD is held at 1 from power-up until VDD is within its range: powered
-up with PD at 0 the flops can start in a state that holds rdy at 1 with en_bias at 0 and no
-output current, and only a PD pulse clears it.
+In power-down en_bias, boost, en_loop, rel_clamp and rdy are 0 and park is 1. The flops
+are reset by pd alone, so PD must be held at 1 from power-up until VDD is within its range.
+Powered up with PD at 0, the flops can start in a state that holds rdy at 1 with en_bias at
+0 and no output current, and only a PD pulse clears it.
 
 After the release the synchroniser's second flop (run) rises at the second gated-clock edge,
 which is count 0. A release while clk is high passes the rest of that high phase through the AND
