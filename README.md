@@ -425,11 +425,16 @@ test into build/seq/bench.
   its end, on commit e729205. The same run on commit 2e14bf4 (only the documents and the
   pending list changed) took 1337 s and 131.3 CPU-minutes, and on commit b01487b (the pd
   bench checks all three sequencers) 1492 s and 144.0 CPU-minutes; both gave every figure
-  the same. The same work thus printed 119.5 to 144.0 CPU-minutes on this shared machine,
-  whose benches' elapsed times grew by the same 20 % between the runs. The budget is
-  150 CPU-minutes, so the worst of the three keeps 4 %; a 2-core machine finishes it in
-  about 75 minutes. The run on commit 9f0438a, whose linearity rows came from 30
-  transistor sweeps, took 2373 s and 281.7 CPU-minutes.
+  the same. The same work thus printed 119.5 to 144.0 CPU-minutes on those hosts.
+- On a slower host of the same kind (8 cores), the same work on commit f5a765e (documents
+  only) took 2604 s and 253.7 CPU-minutes, over the 150 CPU-minute budget. Every row and
+  fault gave SIGNOFF PASS. One transistor sweep alone on that idle host (bench
+  linearity_sweep, typical) took 758 s of CPU, about twice the 6 minutes of the earlier
+  runs, so the model bench's 9 sweeps alone cost about 114 CPU-minutes there. A 2-core
+  host of that speed would need about 127 minutes, which is over CI's 120. The miss is on
+  signoff/pending (ci_budget).
+- The run on commit 9f0438a, whose linearity rows came from 30 transistor sweeps, took
+  2373 s and 281.7 CPU-minutes.
 - The benches of that run, as elapsed time of the one-thread runs from their folders' first
   and last file times (several runs shared the 8 cores, so these are not CPU times): the
   model bench 59.8 minutes for its 10 runs (each of its 9 mismatch runs holds one transistor
