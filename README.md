@@ -427,8 +427,9 @@ test into build/seq/bench.
   bench checks all three sequencers) 1492 s and 144.0 CPU-minutes; both gave every figure
   the same. The same work thus printed 119.5 to 144.0 CPU-minutes on those hosts.
 - On a slower host of the same kind (8 cores), the same work on commit f5a765e (documents
-  only) took 2604 s and 253.7 CPU-minutes, over the 150 CPU-minute budget. Every row and
-  fault gave SIGNOFF PASS. One transistor sweep alone on that idle host (bench
+  only) took 2604 s and 253.7 CPU-minutes, and on commit 036b29a (a comment in the RTL,
+  documents) 2544 s and 265.2 CPU-minutes, over the 150 CPU-minute budget. Both gave
+  SIGNOFF PASS on both configurations with the same notes. One transistor sweep alone on that idle host (bench
   linearity_sweep, typical) took 758 s of CPU, about twice the 6 minutes of the earlier
   runs, so the model bench's 9 sweeps alone cost about 114 CPU-minutes there. A 2-core
   host of that speed would need about 127 minutes, which is over CI's 120. The miss is on
